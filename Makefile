@@ -21,10 +21,29 @@ check: test
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-quad:
+MODELS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+
+# corner headers for decks run outside the sign-off tool
+build/corners/typical.sp: KIT = mos_tt res_typ cap_typ hbt_typ 27 3.3 1.2
+build/corners/slow_cold.sp: KIT = mos_ss res_wcs cap_wcs hbt_wcs -40 3.0 1.08
+build/corners/fast_hot.sp: KIT = mos_ff res_bcs cap_bcs hbt_bcs 125 3.6 1.32
+build/corners/%.sp:
+	mkdir -p build/corners
+	set -- $(KIT); { \
+	  echo "* $* corner"; \
+	  echo ".lib $(MODELS)/cornerMOSlv.lib $$1"; \
+	  echo ".lib $(MODELS)/cornerMOShv.lib $$1"; \
+	  echo ".lib $(MODELS)/cornerRES.lib $$2"; \
+	  echo ".lib $(MODELS)/cornerCAP.lib $$3"; \
+	  echo ".lib $(MODELS)/cornerHBT.lib $$4"; \
+	  echo ".temp $$5"; \
+	  echo ".param vdd=$$6 vddl=$$7"; \
+	} > $@
+
+quad: $(CORNERS:%=build/corners/%.sp)
 	for corner in $(CORNERS); do \
 	  mkdir -p build/quad/$$corner; \
-	  cp benches/corners/$$corner.sp build/quad/$$corner/corner.sp; \
+	  cp build/corners/$$corner.sp build/quad/$$corner/corner.sp; \
 	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/quad/$$corner/; \
 	  (cd build/quad/$$corner && PDK=ihp-sg13g2 ngspice -b ../../../benches/quad.sp > quad.log 2>&1) || exit 1; \
 	  echo "$$corner:"; grep '^point' build/quad/$$corner/quad.log || exit 1; \

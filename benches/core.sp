@@ -1,13 +1,13 @@
 * analog core with static logic levels, for ac and dc benches
 * the logic is replaced by kit inverters held at the code, cen and cal given as parameters
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/cells/mdiv_mirror.spice
 .include $ROOT/cells/mdiv_quad.spice
 .include $ROOT/cells/mdiv_ota.spice
 .include $ROOT/cells/mdiv_cmp.spice
 .include $ROOT/cells/mdiv_trim.spice
+.include $ROOT/cells/mdiv_analog.spice
 
-.subckt core vdda vddl n1 n2 n3 i1=100u i2=100u i3=100u code=32 cen=0 cal=0 vinj=0 iinj=0 mbx=0
+.subckt core vdda vddl n1 n2 n3 i1=100u i2=100u i3=100u code=32 cen=0 cal=0 vinj=0 iinj=0 vinja=0 iinja=0 vinjb=0 iinjb=0 mbx=0
 
 * input pins: 100 Mohm and 2 pF source impedance, current measured at the pin
 ii1 0 n1 {i1}
@@ -51,20 +51,17 @@ xic cenn bcen vddl 0 sg13g2_inv_1
 xil caln bcal vddl 0 sg13g2_inv_1
 xik clkn caln caln vddl 0 sg13g2_nor2_1
 
-* the blocks as in the top level, with the m0 gate opened for a loop probe
-xmirror vdda 0 iin1 iin2 iin3 iref ibias c col2 col3 ma k kbias pb vcp casg calh calhb mdiv_mirror
-xquad vdda 0 c d ma mb col2 col3 casg mdiv_quad
-xota vdda 0 c d mb iout k pb ibias vcp calh calhb trima trimb out g mdiv_ota
-xcmp vdda vddl 0 k kbias lclk cmp mdiv_cmp
-xtrim vdda vddl 0 pb trima trimb tn0 tn1 tn2 tn3 tn4 tn5 cenn caln clkn calh calhb lclk mdiv_trim
-cwg g 0 40f
-cwk k 0 40f
-cwcal calh 0 60f
-cwcalb calhb 0 60f
+* the analog top with the m0 gate and the follower gates opened for loop probes
+xa vdda vddl 0 iin1 iin2 iin3 iout iref ibias cmp tn0 tn1 tn2 tn3 tn4 tn5 cenn caln clkn out g col2 ga col3 gb mb mdiv_analog
 
 * stands for an error of the m0s copy into mb
 imbx mb 0 {mbx}
 
+* tian probes: the m0 gate, follower a and follower b
 vt g out dc 0 ac {vinj}
 it 0 out dc 0 ac {iinj}
+vta ga col2 dc 0 ac {vinja}
+ita 0 col2 dc 0 ac {iinja}
+vtb gb col3 dc 0 ac {vinjb}
+itb 0 col3 dc 0 ac {iinjb}
 .ends

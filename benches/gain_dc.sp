@@ -51,28 +51,20 @@ foreach iin3 17u 100u 200u
           let worst = err
         end
       end
-      * headroom of the rough sinks at ma and mb: vds - vdsat of the copy and of a fixed unit
-      let m1 = @n.xc.xmirror.xm13.nsg13_hv_nmos[vds] - @n.xc.xmirror.xm13.nsg13_hv_nmos[vdss]
-      let m2 = @n.xc.xmirror.xfa1.nsg13_hv_nmos[vds] - @n.xc.xmirror.xfa1.nsg13_hv_nmos[vdss]
-      let m3 = @n.xc.xota.xns2.nsg13_hv_nmos[vds] - @n.xc.xota.xns2.nsg13_hv_nmos[vdss]
-      let m4 = @n.xc.xota.xnf1.nsg13_hv_nmos[vds] - @n.xc.xota.xnf1.nsg13_hv_nmos[vdss]
+      * headroom of the rough sink at ma: vds - vdsat of the copy and of a fixed unit
+      let m1 = @n.xc.xa.xmirror.xm13.nsg13_hv_nmos[vds] - @n.xc.xa.xmirror.xm13.nsg13_hv_nmos[vdss]
+      let m2 = @n.xc.xa.xmirror.xfa1.nsg13_hv_nmos[vds] - @n.xc.xa.xmirror.xfa1.nsg13_hv_nmos[vdss]
       if m1 lt sink_margin
         let sink_margin = m1
       end
       if m2 lt sink_margin
         let sink_margin = m2
       end
-      if m3 lt sink_margin
-        let sink_margin = m3
+      if v(xc.xa.k2) gt vce_max
+        let vce_max = v(xc.xa.k2)
       end
-      if m4 lt sink_margin
-        let sink_margin = m4
-      end
-      if v(xc.xquad.k2) gt vce_max
-        let vce_max = v(xc.xquad.k2)
-      end
-      if v(xc.xquad.k3) gt vce_max
-        let vce_max = v(xc.xquad.k3)
+      if v(xc.xa.k3) gt vce_max
+        let vce_max = v(xc.xa.k3)
       end
     end
   end

@@ -1,11 +1,11 @@
 * whole-circuit harness: supplies, clock, controls, reference, bias, iout load
 * decks drive n1, n2, n3 with current sources and set trel (reset release)
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/cells/mdiv_mirror.spice
 .include $ROOT/cells/mdiv_quad.spice
 .include $ROOT/cells/mdiv_ota.spice
 .include $ROOT/cells/mdiv_cmp.spice
 .include $ROOT/cells/mdiv_trim.spice
+.include $ROOT/cells/mdiv_analog.spice
 .include $ROOT/cells/mdiv_logic.spice
 .include $ROOT/cells/mdiv.spice
 

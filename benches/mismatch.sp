@@ -12,14 +12,14 @@ ii3 0 n3 pwl(0 100u 20.2u 100u 20.7u 17u)
 
 .control
 set num_threads=1
-save vm1#branch vm2#branch vm3#branch vmo#branch done @n.xdut.xquad.xfa.nsg13_hv_nmos[ids] @n.xdut.xquad.xfb.nsg13_hv_nmos[ids]
+save vm1#branch vm2#branch vm3#branch vmo#branch done v.xdut.xanalog.vfa#branch v.xdut.xanalog.vfb#branch
 * at most 10 ns a step: longer steps stalled at clock edges on the quad transistors
 tran 20n 26u 0 10n
 let err = 100*(i(vmo)*i(vm3)/(i(vm1)*i(vm2)) - 1)
 meas tran ugain_err_raw_pct avg err from=7u to=8u
 meas tran ugain_err_cal_pct avg err from=19.5u to=20u
-let ifa = 1e6*@n.xdut.xquad.xfa.nsg13_hv_nmos[ids]
-let ifb = 1e6*@n.xdut.xquad.xfb.nsg13_hv_nmos[ids]
+let ifa = 1e6*i(v.xdut.xanalog.vfa)
+let ifb = 1e6*i(v.xdut.xanalog.vfb)
 meas tran follower_a_ua min ifa from=25u to=26u
 meas tran follower_b_ua min ifb from=25u to=26u
 let follower_min_ua = follower_a_ua

@@ -6,7 +6,7 @@
 .option method=gear reltol=1e-5
 
 vdda vdda 0 {vdd}
-xq vdda 0 c d ma mb col2 col3 casg mdiv_quad
+xq 0 c d ma mb col2 col3 col2 col3 vdda vdda k2 k3 casg mdiv_quad
 
 * quad cascode gate as the bias makes it, two nmos diodes at 10 ua
 ib vdda casg 10u
@@ -37,8 +37,8 @@ foreach point 1 2
   let err = 100*(exp((v(c)-v(d))/v(nfvt))-1)
   let follower_a = 1e6*@n.xq.xfa.nsg13_hv_nmos[ids]
   let follower_b = 1e6*@n.xq.xfb.nsg13_hv_nmos[ids]
-  let vce_d2 = v(xq.k2)
-  let vce_d3 = v(xq.k3)
+  let vce_d2 = v(k2)
+  let vce_d3 = v(k3)
   echo "point $point: log_error_pct = $&err follower_a_ua = $&follower_a follower_b_ua = $&follower_b vce_d2_v = $&vce_d2 vce_d3_v = $&vce_d3"
 end
 .endc

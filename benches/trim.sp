@@ -11,17 +11,17 @@ xc vdda vddl p1 p2 p3 core code={code} cen=0 cal=1
 .control
 set num_threads=1
 op
-let vmid = v(xc.d) - v(xc.c)
+let vmid = v(xc.xa.d) - v(xc.xa.c)
 set vmid = "$&vmid"
 alterparam code=0
 reset
 op
-let vlow = v(xc.d) - v(xc.c)
+let vlow = v(xc.xa.d) - v(xc.xa.c)
 set vlow = "$&vlow"
 alterparam code=63
 reset
 op
-let vhigh = v(xc.d) - v(xc.c)
+let vhigh = v(xc.xa.d) - v(xc.xa.c)
 let span_low = 1e3*abs($vmid - $vlow)
 let span_high = 1e3*abs(vhigh - $vmid)
 echo "span_low_mv = $&span_low"

@@ -1,4 +1,4 @@
-.subckt mdiv_quad VDDA VSS C D MA MB COL2 COL3 CASG
+.subckt mdiv_quad VSS C D MA MB COL2 COL3 GA GB FA FB K2 K3 CASG
 
 * d1, iin1 diode, c and b at C
 xd1a C C MA VSS npn13G2 Nx=8
@@ -37,8 +37,8 @@ xca COL2 CASG K2 VSS sg13_hv_nmos w=20u l=0.6u ng=4 as=6p ad=6p ps=41u pd=41u
 xcb COL3 CASG K3 VSS sg13_hv_nmos w=20u l=0.6u ng=4 as=6p ad=6p ps=41u pd=41u
 
 * followers close the diode loops of d2 and d3
-xfa VDDA COL2 MA VSS sg13_hv_nmos w=20u l=0.6u ng=4 as=6p ad=6p ps=41u pd=41u
-xfb VDDA COL3 MB VSS sg13_hv_nmos w=20u l=0.6u ng=4 as=6p ad=6p ps=41u pd=41u
+xfa FA GA MA VSS sg13_hv_nmos w=20u l=0.6u ng=4 as=6p ad=6p ps=41u pd=41u
+xfb FB GB MB VSS sg13_hv_nmos w=20u l=0.6u ng=4 as=6p ad=6p ps=41u pd=41u
 
 * collector compensation of the follower loops
 xcca COL2 VSS cap_cmim w=20u l=20u

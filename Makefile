@@ -49,4 +49,25 @@ quad: $(CORNERS:%=build/corners/%.sp)
 	  echo "$$corner:"; grep '^point' build/quad/$$corner/quad.log || exit 1; \
 	done
 
-.PHONY: all rtl test check quad
+CROSSINGS := slow_cold_3v6 fast_hot_3v0 ss_bcs ff_wcs sf fs
+SHORT_BENCHES := trim loop follower cmp cal
+EXTRA := signoff sim benches/extra.toml
+
+# each block's shortest bench at the crossings, summaries in build/crossings.txt
+crossings: rtl
+	rm -f build/crossings.txt
+	for corner in $(CROSSINGS); do \
+	  for bench in $(SHORT_BENCHES); do \
+	    $(EXTRA) $$bench --corner $$corner | tee -a build/crossings.txt || exit 1; \
+	  done; \
+	done
+
+# the design review's runs, summaries in build/review.txt
+review: rtl
+	rm -f build/review.txt
+	for corner in slow_cold fast_hot slow_cold_3v6; do \
+	  $(EXTRA) settle --corner $$corner | tee -a build/review.txt || exit 1; \
+	done
+	$(EXTRA) step --corner fast_hot | tee -a build/review.txt
+
+.PHONY: all rtl test check quad crossings review

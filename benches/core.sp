@@ -7,7 +7,7 @@
 .include $ROOT/cells/mdiv_trim.spice
 .include $ROOT/cells/mdiv_analog.spice
 
-.subckt core vdda vddl n1 n2 n3 i1=100u i2=100u i3=100u code=32 cen=0 cal=0 vinj=0 iinj=0 vinja=0 iinja=0 vinjb=0 iinjb=0 mbx=0
+.subckt core vdda vddl n1 n2 n3 i1=100u i2=100u i3=100u code=32 code2=32 tstep=1 cen=0 cal=0 vinj=0 iinj=0 vinja=0 iinja=0 vinjb=0 iinjb=0 mbx=0
 
 * input pins: 100 Mohm and 2 pF source impedance, current measured at the pin
 ii1 0 n1 {i1}
@@ -33,12 +33,13 @@ xload no no 0 0 sg13_hv_nmos w=40u l=2u ng=4 as=12p ad=12p ps=81u pd=81u
 cload no 0 1p
 
 * static logic levels through kit inverters, as the logic drives them
-vb0 b0 0 {vddl*(code-2*floor(code/2))}
-vb1 b1 0 {vddl*(floor(code/2)-2*floor(code/4))}
-vb2 b2 0 {vddl*(floor(code/4)-2*floor(code/8))}
-vb3 b3 0 {vddl*(floor(code/8)-2*floor(code/16))}
-vb4 b4 0 {vddl*(floor(code/16)-2*floor(code/32))}
-vb5 b5 0 {vddl*floor(code/32)}
+* the code moves from code to code2 at tstep, with 5 ns edges
+vb0 b0 0 pwl(0 {vddl*(code-2*floor(code/2))} {tstep} {vddl*(code-2*floor(code/2))} {tstep+5n} {vddl*(code2-2*floor(code2/2))})
+vb1 b1 0 pwl(0 {vddl*(floor(code/2)-2*floor(code/4))} {tstep} {vddl*(floor(code/2)-2*floor(code/4))} {tstep+5n} {vddl*(floor(code2/2)-2*floor(code2/4))})
+vb2 b2 0 pwl(0 {vddl*(floor(code/4)-2*floor(code/8))} {tstep} {vddl*(floor(code/4)-2*floor(code/8))} {tstep+5n} {vddl*(floor(code2/4)-2*floor(code2/8))})
+vb3 b3 0 pwl(0 {vddl*(floor(code/8)-2*floor(code/16))} {tstep} {vddl*(floor(code/8)-2*floor(code/16))} {tstep+5n} {vddl*(floor(code2/8)-2*floor(code2/16))})
+vb4 b4 0 pwl(0 {vddl*(floor(code/16)-2*floor(code/32))} {tstep} {vddl*(floor(code/16)-2*floor(code/32))} {tstep+5n} {vddl*(floor(code2/16)-2*floor(code2/32))})
+vb5 b5 0 pwl(0 {vddl*floor(code/32)} {tstep} {vddl*floor(code/32)} {tstep+5n} {vddl*floor(code2/32)})
 vcen bcen 0 {vddl*cen}
 vcal bcal 0 {vddl*cal}
 xi0 tn0 b0 vddl 0 sg13g2_inv_1

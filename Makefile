@@ -1,3 +1,6 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 CONFIGS := $(wildcard signoff/*.toml)
 CORNERS := typical slow_cold fast_hot
 GAIN_RUN := build/signoff/mdiv.sim.gain/spec/gain/typical
@@ -69,5 +72,6 @@ review: rtl
 	  $(EXTRA) settle --corner $$corner | tee -a build/review.txt || exit 1; \
 	done
 	$(EXTRA) step --corner fast_hot | tee -a build/review.txt
+	$(EXTRA) mismatch_ratio --corner typical --samples 30 | tee -a build/review.txt
 
 .PHONY: all rtl test check quad crossings review

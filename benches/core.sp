@@ -2,6 +2,7 @@
 * the logic is replaced by kit inverters held at the code, cen and cal given as parameters
 .include $ROOT/cells/mdiv_mirror.spice
 .include $ROOT/cells/mdiv_quad.spice
+.include $ROOT/cells/mdiv_follow.spice
 .include $ROOT/cells/mdiv_ota.spice
 .include $ROOT/cells/mdiv_cmp.spice
 .include $ROOT/cells/mdiv_trim.spice

@@ -16,6 +16,11 @@ simulate() {
 python3 benches/compose.py benches/gain_cal.sp "$work/gain_cal.sp"
 simulate gain_cal
 code=$(python3 benches/read_figure.py "$work/gain_cal.log" trim_code)
+done=$(python3 benches/read_figure.py "$work/gain_cal.log" cal_done)
+if [ "$done" != "1" ]; then
+  echo "gain: the calibration run did not finish, so its code is not held" >&2
+  exit 1
+fi
 
 python3 benches/compose.py benches/gain_dc.sp "$work/gain_dc.sp"
 sed -i "s|^\.param code=32$|.param code=$code|" "$work/gain_dc.sp"
@@ -27,3 +32,4 @@ python3 benches/read_figure.py "$work/gain_dc.log" err_cal_max_pct --print
 python3 benches/read_figure.py "$work/gain_dc.log" err_cal_low_max_pct --print
 python3 benches/read_figure.py "$work/gain_dc.log" vce_max_v --print
 python3 benches/read_figure.py "$work/gain_dc.log" sink_margin_min_v --print
+python3 benches/read_figure.py "$work/gain_dc.log" vds_diff_max_mv --print

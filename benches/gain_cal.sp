@@ -22,6 +22,8 @@ meas tran b4 find v(t4) at=15u
 meas tran b5 find v(t5) at=15u
 meas tran done_level find v(done) at=15u
 let code = (b0+2*b1+4*b2+8*b3+16*b4+32*b5)/vl
+let cal_done = done_level gt 0.5*vl
+echo "cal_done = $&cal_done"
 echo "trim_code = $&code"
 .endc
 .end

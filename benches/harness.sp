@@ -2,6 +2,7 @@
 * decks drive n1, n2, n3 with current sources and set trel (reset release)
 .include $ROOT/cells/mdiv_mirror.spice
 .include $ROOT/cells/mdiv_quad.spice
+.include $ROOT/cells/mdiv_follow.spice
 .include $ROOT/cells/mdiv_ota.spice
 .include $ROOT/cells/mdiv_cmp.spice
 .include $ROOT/cells/mdiv_trim.spice

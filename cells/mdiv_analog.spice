@@ -1,13 +1,13 @@
 .subckt mdiv_analog VDDA VDDL VSS IIN1 IIN2 IIN3 IOUT IREF IBIAS CMP TN0 TN1 TN2 TN3 TN4 TN5 CENN CALN CLKN OUT G COL2 GA COL3 GB MB
 
 xmirror VDDA VSS IIN1 IIN2 IIN3 IREF IBIAS C COL2 COL3 MA K KBIAS PB VCP CASG CALH CALHB mdiv_mirror
-xquad VSS C D MA MB COL2 COL3 GA GB FA FB K2 K3 CASG mdiv_quad
+xquad VSS C D MA MB K2 K3 mdiv_quad
+xfollow VSS MA MB COL2 COL3 GA GB FA FB K2 K3 CASG mdiv_follow
 xota VDDA VSS C D MB IOUT K PB IBIAS VCP CALH CALHB TRIMA TRIMB OUT G mdiv_ota
 xcmp VDDA VDDL VSS K KBIAS LCLK CMP mdiv_cmp
 xtrim VDDA VDDL VSS PB TRIMA TRIMB TN0 TN1 TN2 TN3 TN4 TN5 CENN CALN CLKN CALH CALHB LCLK mdiv_trim
 
 * follower drain current probes, 0 V
-* they keep the follower currents readable once the quad is replaced by its extracted netlist
 vfa VDDA FA 0
 vfb VDDA FB 0
 

@@ -1,74 +1,97 @@
-.subckt mdiv_quad VSS C D MA MB COL2 COL3 GA GB FA FB K2 K3 CASG
+.subckt mdiv_quad VSS C D MA MB K2 K3
+
+* each diode is 12 units of Nx=4 (48 emitters) because the kit draws its 10% area
+* mismatch per instance whatever Nx, so the unit count sets the quad's offset
+* drawn by layout/mdiv_quad.py: one diode a row, rows d1 d3 d4 d2 d2 d4 d3 d1 between
+* two dummy rows, six units a row between two end dummies
 
 * d1, iin1 diode, c and b at C
-xd1a C C MA VSS npn13G2 Nx=8
-xd1b C C MA VSS npn13G2 Nx=8
-xd1c C C MA VSS npn13G2 Nx=8
-xd1d C C MA VSS npn13G2 Nx=8
-xd1e C C MA VSS npn13G2 Nx=8
-xd1f C C MA VSS npn13G2 Nx=8
+xd1_01 C C MA VSS npn13G2 Nx=4
+xd1_02 C C MA VSS npn13G2 Nx=4
+xd1_03 C C MA VSS npn13G2 Nx=4
+xd1_04 C C MA VSS npn13G2 Nx=4
+xd1_05 C C MA VSS npn13G2 Nx=4
+xd1_06 C C MA VSS npn13G2 Nx=4
+xd1_07 C C MA VSS npn13G2 Nx=4
+xd1_08 C C MA VSS npn13G2 Nx=4
+xd1_09 C C MA VSS npn13G2 Nx=4
+xd1_10 C C MA VSS npn13G2 Nx=4
+xd1_11 C C MA VSS npn13G2 Nx=4
+xd1_12 C C MA VSS npn13G2 Nx=4
 
-* d2, iin2 diode through follower a
-xd2a K2 MA VSS VSS npn13G2 Nx=8
-xd2b K2 MA VSS VSS npn13G2 Nx=8
-xd2c K2 MA VSS VSS npn13G2 Nx=8
-xd2d K2 MA VSS VSS npn13G2 Nx=8
-xd2e K2 MA VSS VSS npn13G2 Nx=8
-xd2f K2 MA VSS VSS npn13G2 Nx=8
+* d2, iin2 diode, collector to the follower a loop
+xd2_01 K2 MA VSS VSS npn13G2 Nx=4
+xd2_02 K2 MA VSS VSS npn13G2 Nx=4
+xd2_03 K2 MA VSS VSS npn13G2 Nx=4
+xd2_04 K2 MA VSS VSS npn13G2 Nx=4
+xd2_05 K2 MA VSS VSS npn13G2 Nx=4
+xd2_06 K2 MA VSS VSS npn13G2 Nx=4
+xd2_07 K2 MA VSS VSS npn13G2 Nx=4
+xd2_08 K2 MA VSS VSS npn13G2 Nx=4
+xd2_09 K2 MA VSS VSS npn13G2 Nx=4
+xd2_10 K2 MA VSS VSS npn13G2 Nx=4
+xd2_11 K2 MA VSS VSS npn13G2 Nx=4
+xd2_12 K2 MA VSS VSS npn13G2 Nx=4
 
-* d3, iin3 diode through follower b
-xd3a K3 MB VSS VSS npn13G2 Nx=8
-xd3b K3 MB VSS VSS npn13G2 Nx=8
-xd3c K3 MB VSS VSS npn13G2 Nx=8
-xd3d K3 MB VSS VSS npn13G2 Nx=8
-xd3e K3 MB VSS VSS npn13G2 Nx=8
-xd3f K3 MB VSS VSS npn13G2 Nx=8
+* d3, iin3 diode, collector to the follower b loop
+xd3_01 K3 MB VSS VSS npn13G2 Nx=4
+xd3_02 K3 MB VSS VSS npn13G2 Nx=4
+xd3_03 K3 MB VSS VSS npn13G2 Nx=4
+xd3_04 K3 MB VSS VSS npn13G2 Nx=4
+xd3_05 K3 MB VSS VSS npn13G2 Nx=4
+xd3_06 K3 MB VSS VSS npn13G2 Nx=4
+xd3_07 K3 MB VSS VSS npn13G2 Nx=4
+xd3_08 K3 MB VSS VSS npn13G2 Nx=4
+xd3_09 K3 MB VSS VSS npn13G2 Nx=4
+xd3_10 K3 MB VSS VSS npn13G2 Nx=4
+xd3_11 K3 MB VSS VSS npn13G2 Nx=4
+xd3_12 K3 MB VSS VSS npn13G2 Nx=4
 
 * d4, iout diode, c and b at D
-xd4a D D MB VSS npn13G2 Nx=8
-xd4b D D MB VSS npn13G2 Nx=8
-xd4c D D MB VSS npn13G2 Nx=8
-xd4d D D MB VSS npn13G2 Nx=8
-xd4e D D MB VSS npn13G2 Nx=8
-xd4f D D MB VSS npn13G2 Nx=8
+xd4_01 D D MB VSS npn13G2 Nx=4
+xd4_02 D D MB VSS npn13G2 Nx=4
+xd4_03 D D MB VSS npn13G2 Nx=4
+xd4_04 D D MB VSS npn13G2 Nx=4
+xd4_05 D D MB VSS npn13G2 Nx=4
+xd4_06 D D MB VSS npn13G2 Nx=4
+xd4_07 D D MB VSS npn13G2 Nx=4
+xd4_08 D D MB VSS npn13G2 Nx=4
+xd4_09 D D MB VSS npn13G2 Nx=4
+xd4_10 D D MB VSS npn13G2 Nx=4
+xd4_11 D D MB VSS npn13G2 Nx=4
+xd4_12 D D MB VSS npn13G2 Nx=4
 
-* collector cascodes hold vce of d2 and d3 near casg - vgs, below the 1.6 v rating
-xca COL2 CASG K2 VSS sg13_hv_nmos w=20u l=0.6u ng=4 as=6p ad=6p ps=41u pd=41u
-xcb COL3 CASG K3 VSS sg13_hv_nmos w=20u l=0.6u ng=4 as=6p ad=6p ps=41u pd=41u
-
-* followers close the diode loops of d2 and d3
-xfa FA GA MA VSS sg13_hv_nmos w=20u l=0.6u ng=4 as=6p ad=6p ps=41u pd=41u
-xfb FB GB MB VSS sg13_hv_nmos w=20u l=0.6u ng=4 as=6p ad=6p ps=41u pd=41u
-
-* collector compensation of the follower loops
-xcca COL2 VSS cap_cmim w=20u l=20u
-xccb COL3 VSS cap_cmim w=20u l=20u
-
-* dummy ring
-xdm01 VSS VSS VSS VSS npn13G2 Nx=8
-xdm02 VSS VSS VSS VSS npn13G2 Nx=8
-xdm03 VSS VSS VSS VSS npn13G2 Nx=8
-xdm04 VSS VSS VSS VSS npn13G2 Nx=8
-xdm05 VSS VSS VSS VSS npn13G2 Nx=8
-xdm06 VSS VSS VSS VSS npn13G2 Nx=8
-xdm07 VSS VSS VSS VSS npn13G2 Nx=8
-xdm08 VSS VSS VSS VSS npn13G2 Nx=8
-xdm09 VSS VSS VSS VSS npn13G2 Nx=8
-xdm10 VSS VSS VSS VSS npn13G2 Nx=8
-xdm11 VSS VSS VSS VSS npn13G2 Nx=8
-xdm12 VSS VSS VSS VSS npn13G2 Nx=8
-xdm13 VSS VSS VSS VSS npn13G2 Nx=8
-xdm14 VSS VSS VSS VSS npn13G2 Nx=8
-xdm15 VSS VSS VSS VSS npn13G2 Nx=8
-xdm16 VSS VSS VSS VSS npn13G2 Nx=8
-xdm17 VSS VSS VSS VSS npn13G2 Nx=8
-xdm18 VSS VSS VSS VSS npn13G2 Nx=8
-xdm19 VSS VSS VSS VSS npn13G2 Nx=8
-xdm20 VSS VSS VSS VSS npn13G2 Nx=8
-
-* wire estimates
-cwc C VSS 60f
-cwd D VSS 60f
-cwma MA VSS 80f
-cwmb MB VSS 80f
+* dummies, collector, base and emitter tied and left floating as drawn
+xdm01 DM01 DM01 DM01 VSS npn13G2 Nx=4
+xdm02 DM02 DM02 DM02 VSS npn13G2 Nx=4
+xdm03 DM03 DM03 DM03 VSS npn13G2 Nx=4
+xdm04 DM04 DM04 DM04 VSS npn13G2 Nx=4
+xdm05 DM05 DM05 DM05 VSS npn13G2 Nx=4
+xdm06 DM06 DM06 DM06 VSS npn13G2 Nx=4
+xdm07 DM07 DM07 DM07 VSS npn13G2 Nx=4
+xdm08 DM08 DM08 DM08 VSS npn13G2 Nx=4
+xdm09 DM09 DM09 DM09 VSS npn13G2 Nx=4
+xdm10 DM10 DM10 DM10 VSS npn13G2 Nx=4
+xdm11 DM11 DM11 DM11 VSS npn13G2 Nx=4
+xdm12 DM12 DM12 DM12 VSS npn13G2 Nx=4
+xdm13 DM13 DM13 DM13 VSS npn13G2 Nx=4
+xdm14 DM14 DM14 DM14 VSS npn13G2 Nx=4
+xdm15 DM15 DM15 DM15 VSS npn13G2 Nx=4
+xdm16 DM16 DM16 DM16 VSS npn13G2 Nx=4
+xdm17 DM17 DM17 DM17 VSS npn13G2 Nx=4
+xdm18 DM18 DM18 DM18 VSS npn13G2 Nx=4
+xdm19 DM19 DM19 DM19 VSS npn13G2 Nx=4
+xdm20 DM20 DM20 DM20 VSS npn13G2 Nx=4
+xdm21 DM21 DM21 DM21 VSS npn13G2 Nx=4
+xdm22 DM22 DM22 DM22 VSS npn13G2 Nx=4
+xdm23 DM23 DM23 DM23 VSS npn13G2 Nx=4
+xdm24 DM24 DM24 DM24 VSS npn13G2 Nx=4
+xdm25 DM25 DM25 DM25 VSS npn13G2 Nx=4
+xdm26 DM26 DM26 DM26 VSS npn13G2 Nx=4
+xdm27 DM27 DM27 DM27 VSS npn13G2 Nx=4
+xdm28 DM28 DM28 DM28 VSS npn13G2 Nx=4
+xdm29 DM29 DM29 DM29 VSS npn13G2 Nx=4
+xdm30 DM30 DM30 DM30 VSS npn13G2 Nx=4
+xdm31 DM31 DM31 DM31 VSS npn13G2 Nx=4
+xdm32 DM32 DM32 DM32 VSS npn13G2 Nx=4
 .ends

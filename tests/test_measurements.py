@@ -108,6 +108,14 @@ def test_inline_replaces_root_and_nests(tmp_path):
     assert lines == ["* title\n", f"x1 a b {tmp_path}/model\n", "r1 a 0 1k\n"]
 
 
+def test_inline_swaps_one_include(tmp_path):
+    (tmp_path / "cell.sp").write_text("r1 a b 1k\n")
+    (tmp_path / "other.sp").write_text("r1 a b 2k\n")
+    (tmp_path / "deck.sp").write_text("* title\n.include $ROOT/cell.sp\n")
+    lines = inline(str(tmp_path / "deck.sp"), str(tmp_path), set(), {"cell.sp": str(tmp_path / "other.sp")})
+    assert lines == ["* title\n", "r1 a b 2k\n"]
+
+
 def test_inline_refuses_a_loop(tmp_path):
     (tmp_path / "a.sp").write_text("* a\n.include $ROOT/a.sp\n")
     with pytest.raises(ValueError):

@@ -18,12 +18,15 @@ xt8 TS PB VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xpc TRIMB C TS TS sg13_hv_pmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u
 xpd TRIMA D TS TS sg13_hv_pmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u
 
-* first-stage load; trima is the output side, a set trim bit raises iout
-xnl1 TRIMB TRIMB VSS VSS sg13_hv_nmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xnl2 TRIMA TRIMB VSS VSS sg13_hv_nmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* first-stage load, long so that its threshold mismatch reaches the input at about 0.8 mv
+* trima is the output side, a set trim bit raises iout
+xnl1 TRIMB TRIMB VSS VSS sg13_hv_nmos w=8u l=8u ng=2 as=2.4p ad=2.4p ps=18u pd=18u
+xnl2 TRIMA TRIMB VSS VSS sg13_hv_nmos w=8u l=8u ng=2 as=2.4p ad=2.4p ps=18u pd=18u
 
-* second stage, sixteen load units (40 ua) at the tail's current density
-xn2 OUT TRIMA VSS VSS sg13_hv_nmos w=16u l=4u ng=4 as=4.8p ad=4.8p ps=34u pd=34u
+* second stage, sixteen load units (40 ua); xn2 is four load units, so trima sits at trimb
+* the limiter caps the pull-down near 80 ua, so the current clamp never fights an unbounded stage
+xn2 OUT TRIMA SN2 VSS sg13_hv_nmos w=32u l=8u ng=8 as=9.6p ad=9.6p ps=66u pd=66u
+xn2l SN2 NB VSS VSS sg13_hv_nmos w=32u l=2u ng=8 as=9.6p ad=9.6p ps=66u pd=66u
 xp2a OUT PB VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xp2b OUT PB VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xp2c OUT PB VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
@@ -41,17 +44,19 @@ xp2n OUT PB VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xp2o OUT PB VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xp2p OUT PB VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
-* miller compensation, rz near 1/gm of the second stage; cc sets 3.5 mhz at 1.5 ua, 1.4 mhz at 100 ua
-xrz OUT CZ VSS rppd w=1u l=20u
+* miller compensation; rz is about four times 1/gm of the degenerated second stage, and its
+* left-half-plane zero near 8 mhz returns the phase that the limiter takes
+xrz OUT CZ VSS rppd w=1u l=80u
 xcc CZ TRIMA cap_cmim w=36u l=36u
 
-* lower clamp: a 1/50 replica of m0 passes 10 ua at 500 ua, the excess times 20 lifts out
-xcp CY OUT VDDA VDDA sg13_hv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* current clamp: a 1/29 replica of m0 passes 10 ua at about 290 ua, the excess times 10 lifts out
+* a gain of 20 made the clamp loop ring at 20 mhz at slow_cold, because it closes on the gate node alone
+xcp CY OUT VDDA VDDA sg13_hv_pmos w=7u l=1u as=2.1p ad=2.1p ps=15u pd=15u
 xcs CY NB VSS VSS sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xcy CY CY VSS VSS sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xcm CZ2 CY VSS VSS sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=41u pd=41u
 xcz CZ2 CZ2 VDDA VDDA sg13_hv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xco OUT CZ2 VDDA VDDA sg13_hv_pmos w=8u l=1u as=2.4p ad=2.4p ps=17u pd=17u
+xco OUT CZ2 VDDA VDDA sg13_hv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * m0 into d4, m0s at 0.9 into the mb sink, m0o to iout or k; one cascode gate keeps their drains equal
 xm0 S0 G VDDA VDDA sg13_hv_pmos w=200u l=1u ng=10 as=60p ad=60p ps=410u pd=410u
@@ -75,6 +80,13 @@ xnf1 MB NB VSS VSS sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xnf2 MB NB VSS VSS sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xnf3 MB NB VSS VSS sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xnf4 MB NB VSS VSS sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+
+* upper clamp: a full-size replica of m0 at about 30 na sets the highest gate voltage, so m0 restarts
+* from just below conduction when iin1 returns; xuc passes under 3 na at iout = 1.5 ua
+xur U1 U1 VDDA VDDA sg13_hv_pmos w=200u l=1u ng=10 as=60p ad=60p ps=410u pd=410u
+xur2 U2 U2 U1 VDDA sg13_hv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xurs U2 NB VSS VSS sg13_hv_nmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xuc VSS U2 OUT VDDA sg13_hv_pmos w=40u l=1u ng=4 as=12p ad=12p ps=84u pd=84u
 
 * tail gate held against out through the load gates
 xcpb PB VDDA cap_cmim w=20u l=20u

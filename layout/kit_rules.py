@@ -8,6 +8,7 @@ import klayout.db as db
 
 ACTIV = (1, 0)
 PSD = (14, 0)
+NSD_BLOCK = (7, 21)
 NWELL = (31, 0)
 METALS = {
     "Metal1": (8, 0),
@@ -74,7 +75,7 @@ def latchup(layout, top):
     activ = region(layout, top, ACTIV)
     psd = region(layout, top, PSD)
     nwell = region(layout, top, NWELL)
-    nplus = (activ - psd) - nwell
+    nplus = (activ - psd - region(layout, top, NSD_BLOCK)) - nwell
     ties = (activ & psd) - nwell
     reach = round(LATCHUP_UM / layout.dbu)
     covered = ties.minkowski_sum(disc(reach)) + ties if not ties.is_empty() else db.Region()

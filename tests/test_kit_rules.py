@@ -107,6 +107,11 @@ def test_only_the_far_part_of_a_long_nplus_fails(tmp_path):
     assert region.bbox().left < 21000
 
 
+def test_blocked_nsd_is_not_nplus(tmp_path):
+    gds = write(tmp_path / "a.gds", [(1, 0, 0, 0, 1, 1), (7, 21, -0.1, -0.1, 1.1, 1.1)])
+    assert figures(gds)[0] == 0
+
+
 def test_nplus_in_a_well_is_not_judged(tmp_path):
     gds = write(tmp_path / "a.gds", [(1, 0, 0, 0, 1, 1), (31, 0, -1, -1, 2, 2)])
     assert figures(gds)[0] == 0

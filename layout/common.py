@@ -73,5 +73,52 @@ class Drawing:
         for position in range(first + 1, last, 2):
             self.vias(STACK[position], x1, y1, x2, y2)
 
+    def mos(self, kind, w, l, ng, x, y):
+        """A PCell transistor with its fingers joined: sources on a Metal2 bar below, drains on a
+        Metal2 bar above, gates on a poly bar above the channel brought out on Metal2 to the left."""
+        cell = self.pcell(kind, {"w": w, "l": l, "ng": str(ng)}, x, y)
+        metal1 = self.layout.layer(*LAYERS["Metal1"])
+        poly = self.layout.layer(*LAYERS["GatPoly"])
+        strips = sorted((box for box in (shape.bbox() for shape in cell.shapes(metal1).each())),
+                        key=lambda box: box.left)
+        gates = sorted((shape.bbox() for shape in cell.shapes(poly).each()), key=lambda box: box.left)
+        height = strips[0].top
+        for index, strip in enumerate(strips):
+            centre = x + (strip.left + strip.right) // 2
+            self.box("Metal1", centre - 120, y, centre + 120, y + height)
+            self.vias("Via1", centre - 120, y, centre + 120, y + height, inset_x=25, inset_y=50)
+            if index % 2 == 0:
+                self.box("Metal2", centre - 120, y - 900, centre + 120, y + height)
+            else:
+                self.box("Metal2", centre - 120, y, centre + 120, y + height + 1400)
+        left = x + (strips[0].left + strips[0].right) // 2 - 120
+        right = x + (strips[-1].left + strips[-1].right) // 2 + 120
+        drains = [strip for index, strip in enumerate(strips) if index % 2]
+        drain_left = x + (drains[0].left + drains[0].right) // 2 - 120
+        drain_right = x + (drains[-1].left + drains[-1].right) // 2 + 120
+        pins = {
+            "s": (left, y - 900, right, y - 400),
+            "d": (drain_left, y + height + 900, drain_right, y + height + 1400),
+        }
+        self.box("Metal2", *pins["s"])
+        self.box("Metal2", *pins["d"])
+
+        # gate bar
+        gate_left, gate_right = x + gates[0].left, x + gates[-1].right
+        self.box("GatPoly", gate_left, y + height + 180, gate_right, y + height + 680)
+        self.vias("Cont", gate_left, y + height + 180, gate_right, y + height + 680, inset_x=70, inset_y=170)
+        pin_left = left - 1200
+        self.box("Metal1", pin_left, y + height + 300, gate_right, y + height + 560)
+        self.box("Metal2", pin_left, y + height + 300, pin_left + 600, y + height + 560)
+        self.vias("Via1", pin_left, y + height + 300, pin_left + 600, y + height + 560, inset_x=50, inset_y=25)
+        pins["g"] = (pin_left, y + height + 300, pin_left + 600, y + height + 560)
+        return pins
+
+    def ntap(self, x1, y1, x2, y2):
+        """An n+ well tie drawn from layers; the ntap1 PCell's buried layer fails NBL.a inside a larger well."""
+        self.box("Activ", x1, y1, x2, y2)
+        self.vias("Cont", x1, y1, x2, y2, inset_x=80, inset_y=80)
+        self.box("Metal1", x1, y1, x2, y2)
+
     def write(self, path):
         self.layout.write(path)

@@ -32,10 +32,11 @@ def parallel(values):
 
 
 def unit_collector():
-    """pin to the top of the band stack, one unit"""
+    """pin, riser and the vias up the band stack, one unit"""
     pin_width = quad.PIN_C[2] - quad.PIN_C[0]
     via1 = VIA["Via1"] / via_count("Via1", pin_width, quad.PIN_C[3] - quad.PIN_C[1], 50, 50)
-    plate = SHEET["Metal2"] * ((quad.BAND_C[0] + quad.BAND_C[1]) / 2 - quad.PIN_C[3]) / pin_width
+    riser = quad.RISER[1] - quad.RISER[0]
+    plate = SHEET["Metal2"] * ((quad.BAND_C[0] + quad.BAND_C[1]) / 2 - quad.PIN_C[3]) / riser
     band = quad.BAND_C[1] - quad.BAND_C[0]
     layers = VIA["Via2"] / via_count("Via2", pin_width, band, 50, 50)
     return via1 + plate + 2 * layers

@@ -15,8 +15,9 @@ PITCH_X = UNIT_RIGHT - UNIT_LEFT
 PITCH_Y = 12700
 
 # one diode a row, mirrored about the middle, so every diode's centroid is the array's centre;
-# dummy rows above and below, dummy columns at both ends
-ROWS = [None, "D1", "D2", "D3", "D4", "D4", "D3", "D2", "D1", None]
+# each stack holds one outer and one inner pair of rows, so a quadratic gradient across the
+# rows leaves a quarter of what the order d1 d2 d3 d4 would; dummy rows and end columns around
+ROWS = [None, "D1", "D3", "D4", "D2", "D2", "D4", "D3", "D1", None]
 COLUMNS = 8
 ACTIVE = range(1, COLUMNS - 1)
 
@@ -29,7 +30,8 @@ NETS = {
 }
 
 # bands relative to a row's origin: emitter over the unit, collector in the channel above, base below
-BAND_E = (-3250, 3250)
+BAND_E = (-1600, 1600)
+RISER = (2000, 3550)
 BAND_C = (3980, 6380)
 BAND_B = (-5930, -3530)
 
@@ -75,9 +77,11 @@ def draw(path):
 
             # collector up and base down on metal2 into their bands
             drawing.vias("Via1", x + PIN_C[0], y + PIN_C[1], x + PIN_C[2], y + PIN_C[3])
-            drawing.box("Metal2", x + PIN_C[0], y + PIN_C[1], x + PIN_C[2], y + BAND_C[1])
+            drawing.box("Metal2", x + PIN_C[0], y + PIN_C[1], x + PIN_C[2], y + PIN_C[3])
+            drawing.box("Metal2", x + RISER[0], y + PIN_C[1], x + RISER[1], y + BAND_C[1])
             drawing.vias("Via1", x + PIN_B[0], y + PIN_B[1], x + PIN_B[2], y + PIN_B[3], inset_y=25)
-            drawing.box("Metal2", x + PIN_B[0], y + BAND_B[0], x + PIN_B[2], y - 1030)
+            drawing.box("Metal2", x + PIN_B[0], y + PIN_B[1], x + PIN_B[2], y - 1030)
+            drawing.box("Metal2", x + RISER[0], y + BAND_B[0], x + RISER[1], y - 1030)
 
             # emitter up into its band
             drawing.vias("Via2", x + PIN_E[0], y + PIN_E[1], x + PIN_E[2], y + PIN_E[3])

@@ -19,7 +19,7 @@ build/rtl/mdiv_cal.vvp: rtl/mdiv_cal.sv
 test: rtl
 	python3 -m pytest -q tests
 
-check: test
+check: test layout
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -41,16 +41,34 @@ build/corners/%.sp:
 	  echo ".lib $(MODELS)/cornerHBT.lib $$4"; \
 	  echo ".temp $$5"; \
 	  echo ".param vdd=$$6 vddl=$$7"; \
+	  echo ".include $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"; \
 	} > $@
 
-quad: $(CORNERS:%=build/corners/%.sp)
-	for corner in $(CORNERS); do \
-	  mkdir -p build/quad/$$corner; \
-	  cp build/corners/$$corner.sp build/quad/$$corner/corner.sp; \
-	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/quad/$$corner/; \
-	  (cd build/quad/$$corner && PDK=ihp-sg13g2 ngspice -b ../../../benches/quad.sp > quad.log 2>&1) || exit 1; \
-	  echo "$$corner:"; grep '^point' build/quad/$$corner/quad.log || exit 1; \
+# the drawn core; its gds is built, never kept
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRAWN := mdiv_quad
+
+layout: $(DRAWN:%=build/gds/%.gds)
+	for cell in $(DRAWN); do python3 layout/kit_rules.py build/gds/$$cell.gds || exit 1; done
+
+build/gds/%.gds: layout/%.py layout/common.py
+	mkdir -p build/gds
+	$(KLAYOUT) -r $< -rd output=$@
+
+pictures: layout
+	for cell in $(DRAWN); do \
+	  $(KLAYOUT) -r layout/picture.py -rd gds=build/gds/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
 	done
+
+# the quad alone, drawn and extracted
+quad: layout
+	for corner in $(CORNERS); do \
+	  signoff sim signoff/mdiv_core.toml quad --corner $$corner || exit 1; \
+	done
+
+# gain points with the quad's estimated leg resistance and heat, against the plain quad
+legs: layout $(CORNERS:%=build/corners/%.sp)
+	for corner in $(CORNERS); do bash benches/legs.sh $$corner || exit 1; done
 
 CROSSINGS := slow_cold_3v6 fast_hot_3v0 ss_bcs ff_wcs sf fs
 SHORT_BENCHES := trim loop follower cmp cal
@@ -74,4 +92,4 @@ review: rtl
 	$(EXTRA) step --corner fast_hot | tee -a build/review.txt
 	$(EXTRA) mismatch_ratio --corner typical --samples 30 | tee -a build/review.txt
 
-.PHONY: all rtl test check quad crossings review
+.PHONY: all rtl test check layout pictures quad legs crossings review

@@ -133,4 +133,4 @@ def draw(path):
 
 
 if __name__ == "__main__":
-    draw(sys.argv[1] if len(sys.argv) > 1 else "build/gds/mdiv_quad.gds")
+    draw(globals().get("output", "build/gds/mdiv_quad.gds"))

@@ -151,3 +151,44 @@ def test_points_split_line_fails():
 def test_points_missing_fail():
     with pytest.raises(ValueError):
         read_points("err_cal_max_pct = 0.9\n")
+
+
+# compare_points
+
+from compare_points import largest_shift  # noqa: E402
+
+
+def test_shift_known_answer():
+    reference = case("gain_points.log")
+    changed = reference.replace(" -0.9", " -1.4")
+    shift, point = largest_shift(reference, changed)
+    assert shift == pytest.approx(-0.5)
+    assert point[0] == pytest.approx(200e-6)
+
+
+def test_shift_picks_the_larger_in_both_orders():
+    reference = case("gain_points.log")
+    lines = reference.splitlines()
+    points = [index for index, line in enumerate(lines) if line.startswith("point ")]
+    changed = list(lines)
+    changed[points[0]] = lines[points[0]].rsplit(" ", 1)[0] + " 5"
+    changed[points[-1]] = lines[points[-1]].rsplit(" ", 1)[0] + " -5"
+    first = largest_shift(reference, "\n".join(changed))
+    assert first[0] == pytest.approx(-6.7)
+    swapped = list(lines)
+    swapped[points[0]] = lines[points[0]].rsplit(" ", 1)[0] + " -5"
+    swapped[points[-1]] = lines[points[-1]].rsplit(" ", 1)[0] + " 5"
+    second = largest_shift(reference, "\n".join(swapped))
+    assert second[0] == pytest.approx(-5.2)
+
+
+def test_shift_of_different_points_fails():
+    reference = case("gain_points.log")
+    changed = reference.replace("point 1E-06", "point 2E-06", 1)
+    with pytest.raises(ValueError):
+        largest_shift(reference, changed)
+
+
+def test_shift_with_a_missing_log_fails():
+    with pytest.raises(ValueError):
+        largest_shift(case("gain_points.log"), "legs_shift_max_pct = 0.1\n")

@@ -111,3 +111,35 @@ slow_cold) over the gain points, against 0.15 mV for a single 1.1 ohm leg. The
 two stacks differ by 1.7 mK, about 0.03% of gain. ``make legs`` reruns the gain
 points with these resistors and temperature rises in the quad netlist and
 prints the change of the gain error at each corner.
+
+OTA
+---
+
+The OTA cell holds the two-stage amplifier, its clamps, the output group and
+the MB sink. It is laid out as three zones along one axis, with the port edge
+for C and D at the end nearest the quad and the output group at the far end:
+
+.. list-table:: OTA zones, from the quad's side
+   :header-rows: 1
+
+   * - Zone
+     - Contents
+   * - input
+     - input pair xpc, xpd in common centroid (ABBA fingers) with a dummy finger
+       at each end in their own n-well on TS; first-stage load xnl1, xnl2 in
+       common centroid with dummies; tail units and the tail reference in one
+       row; the trim DAC's load nodes TRIMA and TRIMB leave from this zone
+   * - second stage
+     - xn2 with its limiter xn2l, the sixteen load units, the Miller capacitor
+       (36 um MIM), the 80 um rppd nulling resistor, the PB decoupling MIM and
+       the two clamps
+   * - output
+     - M0, M0s, M0o and their cascodes, the upper-clamp replica xur, the IOUT
+       and K steering switches and the MB sink
+
+The input pair's well is tied to TS, so the pair sits in an n-well apart from
+the VDDA well of the tail. C and D are routed as a pair on the same metal with
+the same length to the port edge, and no clock or logic net runs beside them.
+The output zone dissipates up to about 1 mW. It is kept at least 50 um from
+the quad's nearest unit and on the quad's vertical axis in the analog top, so
+that its heat reaches both stacks alike (see the leg table above).

@@ -12,7 +12,7 @@ ii3 0 n3 pwl(0 100u 20.2u 100u 20.7u 17u)
 
 .control
 set num_threads=1
-save vm1#branch vm2#branch vm3#branch vmo#branch done v.xdut.xanalog.vfa#branch v.xdut.xanalog.vfb#branch
+save vm1#branch vm2#branch vm3#branch vmo#branch vmr#branch done vddl t0 t1 t2 t3 t4 t5 @n.xdut.xanalog.xmirror.xqr1.nsg13_hv_pmos[ids] @n.xdut.xanalog.xmirror.xqr2.nsg13_hv_pmos[ids] @n.xdut.xanalog.xmirror.xqr3.nsg13_hv_pmos[ids] @n.xdut.xanalog.xmirror.xmk.nsg13_hv_nmos[ids] v.xdut.xanalog.vfa#branch v.xdut.xanalog.vfb#branch
 * at most 10 ns a step: longer steps stalled at clock edges on the quad transistors
 tran 20n 26u 0 10n
 let err = 100*(i(vmo)*i(vm3)/(i(vm1)*i(vm2)) - 1)
@@ -27,5 +27,32 @@ if follower_b_ua lt follower_a_ua
   let follower_min_ua = follower_b_ua
 end
 echo "follower_min_ua = $&follower_min_ua"
+
+* final code and its distance from either end of the range
+meas tran vl find v(vddl) at=20u
+meas tran b0 find v(t0) at=20u
+meas tran b1 find v(t1) at=20u
+meas tran b2 find v(t2) at=20u
+meas tran b3 find v(t3) at=20u
+meas tran b4 find v(t4) at=20u
+meas tran b5 find v(t5) at=20u
+let final_code = round((b0+2*b1+4*b2+8*b3+16*b4+32*b5)/vl)
+let code_margin = final_code
+if 63 - final_code lt code_margin
+  let code_margin = 63 - final_code
+end
+echo "final_code = $&final_code"
+echo "code_margin = $&code_margin"
+
+* uncalibrated reference copies against the iref pin, inputs on the reference
+let iref = abs(i(vmr))
+let ratio1 = abs(@n.xdut.xanalog.xmirror.xqr1.nsg13_hv_pmos[ids])/iref
+let ratio2 = abs(@n.xdut.xanalog.xmirror.xqr2.nsg13_hv_pmos[ids])/iref
+let ratio3 = abs(@n.xdut.xanalog.xmirror.xqr3.nsg13_hv_pmos[ids])/iref
+let ratiok = abs(@n.xdut.xanalog.xmirror.xmk.nsg13_hv_nmos[ids])/iref
+meas tran copy_ratio_1 avg ratio1 from=14u to=15u
+meas tran copy_ratio_2 avg ratio2 from=14u to=15u
+meas tran copy_ratio_3 avg ratio3 from=14u to=15u
+meas tran copy_ratio_k avg ratiok from=14u to=15u
 .endc
 .end

@@ -84,8 +84,10 @@ OTA crossover too high
 With the first compensation the loop crossed over at about 9 MHz with a phase
 margin of 14 degrees at Iout = 1.5 uA. The Miller capacitor was raised to a
 36 um by 36 um MIM (about 1.95 pF) with a 5.2 kohm rppd nulling resistor, and the
-first-stage pair was sized for gm1 of about 70 uS. The margins at typical are now
-60.9 degrees at 1.5 uA and 83.5 degrees at 200 uA (loop bench, schematic).
+first-stage pair was sized for gm1 of about 70 uS. The margins at typical were
+then 60.9 degrees at 1.5 uA and 83.5 degrees at 200 uA (loop bench, schematic).
+The nulling resistor was later raised to 80 squares (see "Current clamp lost to
+the second stage").
 
 Bias line coupling in the OTA
 -----------------------------
@@ -99,8 +101,9 @@ Lower clamp with body effect
 
 The first lower clamp of the M0 gate sensed M0's current with a device whose
 threshold moved with its source voltage, so its level was not set by a current.
-It was replaced by a 1/50 replica of M0 (xcp) at a 10 uA threshold, mirrored 20
-times into the OTA output, which limits M0 to about 500 uA.
+It was replaced by a replica of M0 (xcp) at a 10 uA threshold whose excess
+current is mirrored into the OTA output. The replica is now 1/29 of M0 with a
+gain of 10 (see "Clamp loop rang at slow_cold").
 
 Trim step five times too large
 ------------------------------
@@ -191,3 +194,104 @@ of both sinks is now four 10 uA units (40 uA) beside a copy of 0.9 of the
 current, so the followers run at 20 to 40 uA. The mismatch bench checks the
 smaller follower current at that point in each of 30 samples (row follower_min,
 at least 5 uA).
+
+OTA offset held by the first-stage load
+---------------------------------------
+
+The untrimmed unity-gain sigma of the first cut was 10.8% (mismatch bench,
+typical, schematic, before calibration), about 2.8 mV at the OTA input. The
+4 um by 4 um first-stage load gave about 2 mV of it, because its threshold
+mismatch reaches the input scaled by gm_load/gm_pair, about 0.64. In strong
+inversion that product falls with the load's length alone, so the load is now
+8 um by 8 um at the same W/L. The input pair is unchanged, to add no
+capacitance at C or D. By the kit's mismatch cards the OTA now gives about
+1.3 mV (load 0.8 mV, pair 1.0 mV) and the trim step is unchanged, since it is
+the DAC current over the pair's gm.
+
+Second stage slowed by a matched load
+-------------------------------------
+
+The first attempt (a 4 um by 8 um load with the second stage at the same
+length and density) dropped the phase margin at Iout = 1.5 uA from 60.8 to
+46 degrees (loop bench, typical, schematic). The margin follows gm of the
+second stage against the three M0 gates, and the narrower load forced a lower
+gm for a matched density. The load stays at W/L = 1 so that the second stage
+keeps gm near 190 uS, and the second stage is four load units, so TRIMA sits
+at TRIMB. With the pull-down limiter described below, the systematic offset at
+Iout = 1.5 uA is −0.03 mV at typical and −0.14 mV at fast_hot (operating point,
+schematic).
+
+Current clamp lost to the second stage
+--------------------------------------
+
+During the supply ramp with CAL_EN low IOUT peaked at 0.81 mA at typical
+(clamp bench, schematic, before calibration). IBIAS is up from the start in
+the bench, so the clamp's threshold was present. The cause was the Miller
+capacitor, which carried the rise of the M0 gate into TRIMA while the tail was
+still starved by the slow PB line, so the second stage pulled the gate down
+with several hundred microamps that the clamp could not outdrive. With
+Iin3 = 0 the same fight ended in a 20 MHz oscillation of IOUT between about 270
+and 550 uA, which went on after Iin3 returned to 17 uA.
+
+The pull-down of the second stage is now limited near 80 uA by an NMOS on NB in
+its source, so the clamp only has to overcome about 40 uA. The limiter
+degenerates the second stage and took the phase margin at 1.5 uA to 56.5
+degrees at typical. The nulling resistor was raised from 5.2 kohm to 80 squares
+of rppd (about 21 kohm), whose left-half-plane zero restores the margin. 100
+squares gave 62 degrees with a crossover of 5.5 MHz, and 130 squares lifted the
+gain around 0 dB so far that the crossover jumped to 8.6 MHz at 28 degrees
+(loop bench, typical, schematic).
+
+Clamp loop rang at slow_cold
+----------------------------
+
+The current clamp closes a loop on the M0 gate node alone, through the replica
+and two mirrors. With a gain of 20 from the replica's excess to the gate, that
+loop rang at 20 MHz at slow_cold once Iin3 fell to zero, held IOUT between 130
+and 550 uA and never let go, even with Iin1 at zero (clamp bench, slow_cold,
+schematic). The gain is now 10 and the replica is 1/29 of M0, so the clamp
+starts near 290 uA. At Iout = 200 uA the replica passes 7.3 uA against its 10 uA
+threshold and the clamp output leaks under 7 nA into the gate at every corner
+(operating point, schematic).
+
+Upper clamp of the M0 gate
+--------------------------
+
+With Iin1 at zero the OTA drives the M0 gate to VDDA. A full-size replica of M0
+biased at about 30 nA from NB now sets the highest gate voltage, and a PMOS
+follower from the gate to VSS holds the gate there, so M0 restarts from just
+below conduction. The follower passes less than 3 nA at Iout = 1.5 uA, so it
+does not load the second stage in normal operation. The replica's gate node
+charges through 30 nA and settles about 13 us after the supply ramp at
+slow_cold (clamp bench, schematic). Until then the upper clamp sits higher.
+
+.. list-table:: Clamp bench (schematic, CAL_EN low, mid code, no calibration)
+   :header-rows: 1
+
+   * - Corner
+     - IOUT peak over the ramp
+     - IOUT peak with Iin3 = 0
+     - IOUT with Iin1 = 0
+     - Recovery to 1% at 50 uA
+   * - typical
+     - 482 uA
+     - 375 uA
+     - 0.02 uA
+     - 0.35 us
+   * - slow_cold
+     - 470 uA
+     - 382 uA
+     - 0.01 uA
+     - 0.45 us
+   * - fast_hot
+     - 486 uA
+     - 358 uA
+     - 0.04 uA
+     - 0.35 us
+
+The bench ramps the supply with 100 uA inputs, sets Iin3 = 0 with Iin1 and
+Iin2 at 200 uA from 6 to 14 us, returns to Iout = 200 uA at Iin3 = 17 uA, takes
+Iin1 to zero from 22 to 30 us and steps it back to 50 uA (Iout = 50 uA). The
+recovery is counted from the end of that step. The row output_clamp holds the
+larger peak to 500 uA at every corner. The ramp peak comes at the end of the
+ramp and leaves less than 4% of margin at fast_hot.

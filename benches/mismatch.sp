@@ -36,7 +36,7 @@ meas tran b2 find v(t2) at=20u
 meas tran b3 find v(t3) at=20u
 meas tran b4 find v(t4) at=20u
 meas tran b5 find v(t5) at=20u
-let final_code = round((b0+2*b1+4*b2+8*b3+16*b4+32*b5)/vl)
+let final_code = floor((b0+2*b1+4*b2+8*b3+16*b4+32*b5)/vl + 0.5)
 let code_margin = final_code
 if 63 - final_code lt code_margin
   let code_margin = 63 - final_code

@@ -61,37 +61,37 @@ xd4_10 D D MB VSS npn13G2 Nx=4
 xd4_11 D D MB VSS npn13G2 Nx=4
 xd4_12 D D MB VSS npn13G2 Nx=4
 
-* dummies, collector, base and emitter tied and left floating as drawn
-xdm01 DM01 DM01 DM01 VSS npn13G2 Nx=4
-xdm02 DM02 DM02 DM02 VSS npn13G2 Nx=4
-xdm03 DM03 DM03 DM03 VSS npn13G2 Nx=4
-xdm04 DM04 DM04 DM04 VSS npn13G2 Nx=4
-xdm05 DM05 DM05 DM05 VSS npn13G2 Nx=4
-xdm06 DM06 DM06 DM06 VSS npn13G2 Nx=4
-xdm07 DM07 DM07 DM07 VSS npn13G2 Nx=4
-xdm08 DM08 DM08 DM08 VSS npn13G2 Nx=4
-xdm09 DM09 DM09 DM09 VSS npn13G2 Nx=4
-xdm10 DM10 DM10 DM10 VSS npn13G2 Nx=4
-xdm11 DM11 DM11 DM11 VSS npn13G2 Nx=4
-xdm12 DM12 DM12 DM12 VSS npn13G2 Nx=4
-xdm13 DM13 DM13 DM13 VSS npn13G2 Nx=4
-xdm14 DM14 DM14 DM14 VSS npn13G2 Nx=4
-xdm15 DM15 DM15 DM15 VSS npn13G2 Nx=4
-xdm16 DM16 DM16 DM16 VSS npn13G2 Nx=4
-xdm17 DM17 DM17 DM17 VSS npn13G2 Nx=4
-xdm18 DM18 DM18 DM18 VSS npn13G2 Nx=4
-xdm19 DM19 DM19 DM19 VSS npn13G2 Nx=4
-xdm20 DM20 DM20 DM20 VSS npn13G2 Nx=4
-xdm21 DM21 DM21 DM21 VSS npn13G2 Nx=4
-xdm22 DM22 DM22 DM22 VSS npn13G2 Nx=4
-xdm23 DM23 DM23 DM23 VSS npn13G2 Nx=4
-xdm24 DM24 DM24 DM24 VSS npn13G2 Nx=4
-xdm25 DM25 DM25 DM25 VSS npn13G2 Nx=4
-xdm26 DM26 DM26 DM26 VSS npn13G2 Nx=4
-xdm27 DM27 DM27 DM27 VSS npn13G2 Nx=4
-xdm28 DM28 DM28 DM28 VSS npn13G2 Nx=4
-xdm29 DM29 DM29 DM29 VSS npn13G2 Nx=4
-xdm30 DM30 DM30 DM30 VSS npn13G2 Nx=4
-xdm31 DM31 DM31 DM31 VSS npn13G2 Nx=4
-xdm32 DM32 DM32 DM32 VSS npn13G2 Nx=4
+* dummies, every terminal on the substrate
+xdm01 VSS VSS VSS VSS npn13G2 Nx=4
+xdm02 VSS VSS VSS VSS npn13G2 Nx=4
+xdm03 VSS VSS VSS VSS npn13G2 Nx=4
+xdm04 VSS VSS VSS VSS npn13G2 Nx=4
+xdm05 VSS VSS VSS VSS npn13G2 Nx=4
+xdm06 VSS VSS VSS VSS npn13G2 Nx=4
+xdm07 VSS VSS VSS VSS npn13G2 Nx=4
+xdm08 VSS VSS VSS VSS npn13G2 Nx=4
+xdm09 VSS VSS VSS VSS npn13G2 Nx=4
+xdm10 VSS VSS VSS VSS npn13G2 Nx=4
+xdm11 VSS VSS VSS VSS npn13G2 Nx=4
+xdm12 VSS VSS VSS VSS npn13G2 Nx=4
+xdm13 VSS VSS VSS VSS npn13G2 Nx=4
+xdm14 VSS VSS VSS VSS npn13G2 Nx=4
+xdm15 VSS VSS VSS VSS npn13G2 Nx=4
+xdm16 VSS VSS VSS VSS npn13G2 Nx=4
+xdm17 VSS VSS VSS VSS npn13G2 Nx=4
+xdm18 VSS VSS VSS VSS npn13G2 Nx=4
+xdm19 VSS VSS VSS VSS npn13G2 Nx=4
+xdm20 VSS VSS VSS VSS npn13G2 Nx=4
+xdm21 VSS VSS VSS VSS npn13G2 Nx=4
+xdm22 VSS VSS VSS VSS npn13G2 Nx=4
+xdm23 VSS VSS VSS VSS npn13G2 Nx=4
+xdm24 VSS VSS VSS VSS npn13G2 Nx=4
+xdm25 VSS VSS VSS VSS npn13G2 Nx=4
+xdm26 VSS VSS VSS VSS npn13G2 Nx=4
+xdm27 VSS VSS VSS VSS npn13G2 Nx=4
+xdm28 VSS VSS VSS VSS npn13G2 Nx=4
+xdm29 VSS VSS VSS VSS npn13G2 Nx=4
+xdm30 VSS VSS VSS VSS npn13G2 Nx=4
+xdm31 VSS VSS VSS VSS npn13G2 Nx=4
+xdm32 VSS VSS VSS VSS npn13G2 Nx=4
 .ends

@@ -9,6 +9,7 @@ UNIT_LEFT, UNIT_BOTTOM, UNIT_RIGHT, UNIT_TOP = -3350, -3330, 8900, 3780
 PIN_C = (-925, 1020, 6475, 1460)
 PIN_B = (-975, -1260, 6525, -1020)
 PIN_E = (-925, -785, 6475, 770)
+RING_CONTACT = (845, -2960)
 
 # units abut in x; rows leave a channel for the collector and base bands
 PITCH_X = UNIT_RIGHT - UNIT_LEFT
@@ -70,9 +71,11 @@ def draw(path):
             x = column * PITCH_X
             drawing.pcell("npn13G2", {"Nx": 4}, x, y)
             if diode is None or column not in ACTIVE:
-                # dummy: collector, base and emitter tied on metal1 beside the first emitter
-                drawing.box("Metal1", x + 800, y + PIN_B[1], x + 1050, y + PIN_C[3])
+                # dummy: collector, base and emitter tied on metal1 beside the first emitter and
+                # taken to the unit's own substrate ring, so no dummy node floats
+                drawing.box("Metal1", x + 800, y + RING_CONTACT[1] - 50, x + 1050, y + PIN_C[3])
                 drawing.vias("Via1", x + 800, y - 300, x + 1050, y + 300, inset_x=30, inset_y=50)
+                drawing.box("Cont", x + 845, y + RING_CONTACT[1], x + 1005, y + RING_CONTACT[1] + 160)
                 continue
 
             # collector up and base down on metal2 into their bands

@@ -9,7 +9,9 @@ UNIT_LEFT, UNIT_BOTTOM, UNIT_RIGHT, UNIT_TOP = -3350, -3330, 8900, 3780
 PIN_C = (-925, 1020, 6475, 1460)
 PIN_B = (-975, -1260, 6525, -1020)
 PIN_E = (-925, -785, 6475, 770)
-RING_CONTACT = (845, -2960)
+RING = (-3150, 8700)
+RING_BOTTOM = (-3130, -2630)
+RING_TOP = (3080, 3580)
 
 # units abut in x; rows leave a channel for the collector and base bands
 PITCH_X = UNIT_RIGHT - UNIT_LEFT
@@ -67,15 +69,25 @@ def draw(path):
 
     for row, diode in enumerate(ROWS):
         y = row * PITCH_Y
+        # every unit's ring contacted into metal1 strips along the row, which the emitter
+        # return trunk takes to VSS, so no N+ area is more than a few um from a tie
+        for ring in (RING_BOTTOM, RING_TOP):
+            drawing.box("Metal1", RING[0], y + ring[0], (COLUMNS - 1) * PITCH_X + RING[1], y + ring[1])
+            for column in range(COLUMNS):
+                x = column * PITCH_X
+                drawing.vias("Cont", x + RING[0], y + ring[0], x + RING[1], y + ring[1], inset_x=70, inset_y=70)
+            for net, x1, x2 in placed:
+                if net == "VSS":
+                    drawing.stack("Metal1", "Metal5", x1, y + ring[0] - 80, x2, y + ring[1] + 80)
+                    drawing.vias("TopVia1", x1, y + ring[0] - 80, x2, y + ring[1] + 80, inset_x=420, inset_y=100)
+
         for column in range(COLUMNS):
             x = column * PITCH_X
             drawing.pcell("npn13G2", {"Nx": 4}, x, y)
             if diode is None or column not in ACTIVE:
-                # dummy: collector, base and emitter tied on metal1 beside the first emitter and
-                # taken to the unit's own substrate ring, so no dummy node floats
-                drawing.box("Metal1", x + 800, y + RING_CONTACT[1] - 50, x + 1050, y + PIN_C[3])
+                # dummy: collector, base and emitter tied on metal1 to the substrate strip
+                drawing.box("Metal1", x + 800, y + RING_BOTTOM[0], x + 1050, y + PIN_C[3])
                 drawing.vias("Via1", x + 800, y - 300, x + 1050, y + 300, inset_x=30, inset_y=50)
-                drawing.box("Cont", x + 845, y + RING_CONTACT[1], x + 1005, y + RING_CONTACT[1] + 160)
                 continue
 
             # collector up and base down on metal2 into their bands
@@ -91,6 +103,18 @@ def draw(path):
             drawing.vias("Via3", x + PIN_E[0], y + BAND_E[0], x + PIN_E[2], y + BAND_E[1])
 
         if diode is None:
+            # a VSS band where a diode row would have its outer band, so that the outer
+            # rows see the same neighbours as the inner ones
+            band = BAND_C if row == 0 else BAND_B
+            for metal in ("Metal2", "Metal3", "Metal4"):
+                drawing.box(metal, left, y + band[0], right, y + band[1])
+            for net, x1, x2 in placed:
+                if net == "VSS":
+                    drawing.vias("Via2", x1, y + band[0], x2, y + band[1])
+                    drawing.vias("Via3", x1, y + band[0], x2, y + band[1])
+                    drawing.vias("Via4", x1, y + band[0], x2, y + band[1])
+                    drawing.box("Metal5", x1, y + band[0], x2, y + band[1])
+                    drawing.vias("TopVia1", x1, y + band[0], x2, y + band[1], inset_x=420, inset_y=100)
             continue
 
         # bands along the active columns
@@ -118,7 +142,8 @@ def draw(path):
     bottom = UNIT_BOTTOM - 4000
     top = (len(ROWS) - 2) * PITCH_Y + BAND_C[1] + 500
     for net, x1, x2 in placed:
-        drawing.box("TopMetal1", x1, bottom, x2, top)
+        end = len(ROWS) * PITCH_Y if net == "VSS" else top
+        drawing.box("TopMetal1", x1, bottom, x2, end)
         drawing.label("TopMetal1", net, (x1 + x2) // 2, bottom + 1000)
 
     # substrate ties along the port edge, on the emitter return

@@ -12,7 +12,7 @@ Floorplan of the analog top
 The quad and the OTA sit side by side with their port edges facing each other.
 The OTA's output group (M0, M0s and M0o with their cascodes) is placed at the
 far end of the OTA cell, on the quad's vertical axis of symmetry and at least
-50 um from the quad's nearest unit. These devices dissipate up to about 1 mW
+50 um from the quad's nearest unit. These devices dissipate up to about 2 mW
 that follows the signal, and a temperature difference of 0.1 K between the two
 stacks moves the gain by about 1.5%. The input mirrors, the comparator and the
 trim DAC are placed on the other side of the OTA, away from the quad.
@@ -22,13 +22,14 @@ Diode quad
 
 Each diode is twelve npn13G2 units of Nx = 4 (48 emitters), so the kit's 10%
 area mismatch of an instance is averaged over twelve draws. The 48 units stand
-in eight rows of six, one diode to a row, in the row order D1, D2, D3, D4, D4,
-D3, D2, D1. Every diode therefore has its centroid at the centre of the array,
-and a linear gradient of process or temperature in either direction moves the
-four diodes alike. A ring of 32 dummy units (one row above, one below, one
-column at each end) gives the outer units the same surroundings as the inner
-ones. A dummy's collector, base and emitter are tied together on Metal1 and left
-floating, and its substrate terminal is the substrate.
+in eight rows of six, one diode to a row, in the row order D1, D3, D4, D2, D2,
+D4, D3, D1. Every diode therefore has its centroid at the centre of the array,
+a linear gradient in either direction moves the four diodes alike, and each
+stack holds one outer and one inner pair of rows, which leaves a quarter of the
+quadratic term that the order D1, D2, D3, D4 would. A ring of 32 dummy units
+(one row above, one below, one column at each end) gives the outer units the
+same surroundings as the inner ones. A dummy's collector, base and emitter are
+tied to the substrate.
 
 .. list-table:: Quad array
    :header-rows: 1
@@ -39,22 +40,28 @@ floating, and its substrate terminal is the substrate.
      - npn13G2, Nx = 4, 12.25 um by 7.11 um
    * - pitch
      - 12.25 um in x (units abut), 12.7 um in y (a 5.6 um channel between rows)
-   * - array with dummies
-     - 8 columns by 10 rows, 98 um by 118 um
+   * - array with dummies, trunks and port edge
+     - 98 um by 134 um
    * - diode rows (bottom to top)
-     - dummy, D1, D2, D3, D4, D4, D3, D2, D1, dummy
+     - dummy, D1, D3, D4, D2, D2, D4, D3, D1, dummy
 
 Every unit connects through its own pins. The emitter strip of a unit is tied
-by Via2 and Via3 to an emitter band on Metal3 and Metal4 that covers the whole
-row (6.5 um high). The collector pin rises on a Metal2 plate into a band in the
-channel above the row, and the base pin falls into a band in the channel below.
-Those bands are Metal2, Metal3 and Metal4 in parallel, 2.4 um high. The bands
-of a row are tapped by TopMetal1 trunks that run vertically over the array.
-Each net has two trunks, 3.5 um wide, placed mirror-symmetric about the array's
-axis, and the emitter return of D2 and D3 (VSS, up to 400 uA) is one 5 um trunk
-on the axis itself. The trunks end at the port edge below the array, where
-each carries its port label and where the VSS trunk meets the substrate ties.
-Both trunks of a net are joined again by the wire of the level above.
+by Via2 and Via3 to an emitter band on Metal3 and Metal4 that runs along the
+row (3.2 um high). The collector pin rises on a 1.55 um Metal2 riser into a band
+in the channel above the row, and the base pin falls into a band in the channel
+below. Those bands are Metal2, Metal3 and Metal4 in parallel, 2.4 um high. The
+dummy rows carry a VSS band where a diode row would have its outer band, so the
+collector bands of D1 see the same neighbours as those of D4 (C and D each carry
+311 fF of extracted wiring). The bands of a row are tapped by TopMetal1 trunks
+that run vertically over the array. Each net has two trunks, 3.5 um wide,
+placed mirror-symmetric about the array's axis, and the emitter return of D2
+and D3 (VSS, up to 400 uA) is one 5 um trunk on the axis itself. The trunks end
+at the port edge below the array, where each carries its port label. Both
+trunks of a net are joined again by the wire of the level above.
+
+Every unit's p+ ring is contacted along its top and bottom into Metal1 strips
+that run the length of each row and are taken up to the VSS trunk, so every
+N+ area of the array lies within a few um of a tied substrate contact (LU.b).
 
 .. list-table:: Trunk order over the array, left to right
    :header-rows: 1
@@ -73,13 +80,15 @@ Leg resistance and heat
 
 Extraction is capacitance only and ngspice couples no heat, so the wiring
 resistance of each diode leg and each diode's temperature rise from M0 are
-estimated from the drawn geometry by ``layout/legs.py``. A unit's path counts
-its vias (9 ohm each on Via1 to Via4 and 2.2 ohm on TopVia1), the Metal2 plate,
-the band from the unit to each trunk tap (Metal2 to Metal4 at 0.088 ohm/sq in
-parallel) and the TopMetal1 trunk (0.018 ohm/sq) to the port edge. The twelve
-units of a diode are in parallel. The temperature rise is that of a 1 mW point
-source on a silicon half space (148 W/m/K) 50 um beyond the array's top edge on
-its axis, averaged over each diode's units.
+estimated from the drawn geometry by ``layout/legs.py``, which reads the
+drawing script's constants. A unit's path counts its vias (9 ohm each on Via1
+to Via4 and 2.2 ohm on TopVia1), the Metal2 riser, the band from the unit to
+each trunk tap (Metal2 to Metal4 at 0.088 ohm/sq in parallel) and the
+TopMetal1 trunk (0.018 ohm/sq) to the port edge. The twelve units of a diode are
+in parallel. The temperature rise is that of a 2 mW point source (M0, M0s and
+M0o at Iout = 200 uA and 3.6 V with IOUT at 0 V) on a silicon half space
+(148 W/m/K) 50 um beyond the array's top edge on its axis, averaged over each
+diode's units.
 
 .. list-table:: Estimated legs (``python3 layout/legs.py``)
    :header-rows: 1
@@ -89,28 +98,29 @@ its axis, averaged over each diode's units.
      - Emitter side
      - Temperature rise
    * - D1 (C to MA)
-     - 0.097 ohm
-     - 0.046 ohm
-     - 10.1 mK
+     - 0.111 ohm
+     - 0.063 ohm
+     - 20.2 mK
    * - D2 (K2 to VSS)
-     - 0.123 ohm
-     - 0.058 ohm
-     - 9.5 mK
+     - 0.137 ohm
+     - 0.082 ohm
+     - 17.7 mK
    * - D3 (K3 to VSS)
-     - 0.118 ohm
-     - 0.059 ohm
-     - 9.1 mK
+     - 0.132 ohm
+     - 0.081 ohm
+     - 18.9 mK
    * - D4 (D to MB)
-     - 0.096 ohm
-     - 0.048 ohm
-     - 8.9 mK
+     - 0.110 ohm
+     - 0.063 ohm
+     - 18.1 mK
 
-The collector side of D2 and D3 only moves their Vce. The gain sees
-I1·(Rc1 + Re1) + I2·Re2 − I3·Re3 − I4·(Rc4 + Re4), which is below 20 uV (0.1% at
-slow_cold) over the gain points, against 0.15 mV for a single 1.1 ohm leg. The
-two stacks differ by 1.7 mK, about 0.03% of gain. ``make legs`` reruns the gain
-points with these resistors and temperature rises in the quad netlist and
-prints the change of the gain error at each corner.
+The collector side of D2 and D3 only moves their Vce. The two stacks differ by
+about 1 mK, about 0.015% of gain. The trunks are fed from the port edge, so the
+upper rows of D1 and D4 see more trunk than the lower ones, and the table's
+parallel combination does not capture every asymmetry between D1 and D4.
+``make legs`` puts these resistors and temperature rises into the quad netlist,
+reruns the gain points at the mid code and prints the largest change of the
+gain error against the plain quad.
 
 OTA
 ---
@@ -140,6 +150,6 @@ for C and D at the end nearest the quad and the output group at the far end:
 The input pair's well is tied to TS, so the pair sits in an n-well apart from
 the VDDA well of the tail. C and D are routed as a pair on the same metal with
 the same length to the port edge, and no clock or logic net runs beside them.
-The output zone dissipates up to about 1 mW. It is kept at least 50 um from
+The output zone dissipates up to about 2 mW. It is kept at least 50 um from
 the quad's nearest unit and on the quad's vertical axis in the analog top, so
 that its heat reaches both stacks alike (see the leg table above).

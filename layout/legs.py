@@ -12,8 +12,8 @@ SHEET = {"Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "TopMetal1": 0.018}
 VIA = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2}
 SIZE = {"Via1": (190, 290), "Via2": (190, 290), "Via3": (190, 290), "Via4": (190, 290), "TopVia1": (420, 420)}
 
-# heat of M0, M0s and M0o at full scale, placed on the array's vertical axis beyond its top edge
-M0_POWER = 1e-3
+# heat of M0, M0s and M0o at Iout = 200 uA and 3.6 V with IOUT at 0 V, on the array's vertical axis beyond its top edge
+M0_POWER = 2e-3
 M0_DISTANCE = 50e-6
 SILICON = 148.0
 

@@ -1,6 +1,7 @@
 .subckt mdiv_trim_unit VDDA PB D
-* w/l is 1/240 of the 2u/2u tail unit: 0.28 mv a code step at slow_cold, so this length sets the lsb
-xsrc D PB VDDA VDDA sg13_hv_pmos w=0.3u l=72u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+* w/l is 1/300 of the 2u/2u tail unit: the smaller end of the range is set near 8.8 mv at slow_cold,
+* above the 8 mv floor and far above the largest untrimmed offset, so this length sets the lsb
+xsrc D PB VDDA VDDA sg13_hv_pmos w=0.3u l=90u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 .ends
 
 .subckt mdiv_trim_unit2 VDDA PB D

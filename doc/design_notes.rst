@@ -109,10 +109,21 @@ Trim step five times too large
 ------------------------------
 
 A trim unit of 1/48 of a tail unit gave an input-referred step of about 1.5 mV,
-about 6% of gain, far coarser than the 1% that cal_accuracy allows. The unit is
-now a 0.3 um by 72 um PMOS, 1/240 of a tail unit (about 10.5 nA), for a step of
-about 0.3 mV at typical. The trim span is still above 11 mV at each end at every
-corner (trim bench, schematic).
+about 6% of gain, far coarser than the 1% that cal_accuracy allows. The unit
+became a 0.3 um by 72 um PMOS, 1/240 of a tail unit, for a step of about
+0.36 mV and a span of 11.1 mV at the smaller end.
+
+Trim range wider than the offset needs
+--------------------------------------
+
+With the larger OTA load and twelve units a diode, the untrimmed sigma fell to
+5.4% and the largest untrimmed offset of the 30 mismatch samples to about
+2.5 mV (mismatch bench, typical, schematic, before calibration), so the final
+codes lay between 24 and 39. The 11.1 mV span only coarsened the step, which
+at 0.36 mV was 1.8% of gain at −40 C. The unit is now 0.3 um by 90 um, 1/300 of
+a tail unit, which sets the smaller end of the range at 8.85 mV at slow_cold
+and 8.71 mV at the weakest crossing (sf), above the 8 mV floor and well above
+the largest offset plus four codes (trim bench, schematic).
 
 Quad cascode bias stalled at start-up
 -------------------------------------

@@ -90,9 +90,4 @@ xuc VSS U2 OUT VDDA sg13_hv_pmos w=40u l=1u ng=4 as=12p ad=12p ps=84u pd=84u
 
 * tail gate held against out through the load gates
 xcpb PB VDDA cap_cmim w=20u l=20u
-
-* wire estimates
-cwout OUT VSS 30f
-cwla TRIMA VSS 10f
-cwlb TRIMB VSS 10f
 .ends

@@ -85,7 +85,8 @@ class Drawing:
         height = strips[0].top
         for index, strip in enumerate(strips):
             centre = x + (strip.left + strip.right) // 2
-            self.box("Metal1", centre - 120, y, centre + 120, y + height)
+            # a narrow finger's strip is lengthened down to the metal1 minimum area
+            self.box("Metal1", centre - 120, y - max(0, 400 - height), centre + 120, y + height)
             self.vias("Via1", centre - 120, y, centre + 120, y + height, inset_x=25, inset_y=50)
             if index % 2 == 0:
                 self.box("Metal2", centre - 120, y - 900, centre + 120, y + height)
@@ -112,6 +113,7 @@ class Drawing:
         self.box("Metal2", pin_left, y + height + 300, pin_left + 600, y + height + 560)
         self.vias("Via1", pin_left, y + height + 300, pin_left + 600, y + height + 560, inset_x=50, inset_y=25)
         pins["g"] = (pin_left, y + height + 300, pin_left + 600, y + height + 560)
+        pins["cell"] = cell.bbox().moved(x, y)
         return pins
 
     def ntap(self, x1, y1, x2, y2):

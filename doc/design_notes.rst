@@ -191,3 +191,53 @@ of both sinks is now four 10 uA units (40 uA) beside a copy of 0.9 of the
 current, so the followers run at 20 to 40 uA. The mismatch bench checks the
 smaller follower current at that point in each of 30 samples (row follower_min,
 at least 5 uA).
+
+Drawn OTA
+---------
+
+Two DRC failures came up on the first build of the OTA layout. Risers that
+landed on a tie track placed their own Via2 over the tie's via array, and the
+overlapping cuts made vias of the wrong size and spacing (V2.a, V2.b). Such
+risers now end on the tie's Metal2 without a via of their own. The contact
+strips of xurs (0.3 um wide) were 0.072 um² of Metal1, under the 0.09 um²
+minimum (M1.d), so ``Drawing.mos`` now lengthens a short finger's strips
+downward.
+
+The ota bench measures the open-loop gain of the OTA alone from C to OUT at
+10 Hz. D is held at ac ground by 1 F, so the loop through M0 closes at dc only,
+and M0's gate is on OUT. The bench takes the smallest gain of Iout = 1.5, 50
+and 200 uA.
+
+.. list-table:: OTA open-loop gain, ota bench, extracted OTA
+   :header-rows: 1
+
+   * - Corner
+     - 1.5 uA
+     - 50 uA
+     - 200 uA
+   * - typical
+     - 94.3 dB
+     - 98.1 dB
+     - 93.2 dB
+   * - slow_cold
+     - 101.0 dB
+     - 98.8 dB
+     - 92.3 dB
+   * - fast_hot
+     - 65.3 dB
+     - 89.6 dB
+     - 91.6 dB
+
+The schematic gives the same 65.3 dB at fast_hot and 1.5 uA, so the miss is in
+the circuit and not in the layout. M0 is then in weak inversion at 1.5 uA and
+its gate, OUT, sits 0.33 V below VDDA. The sixteen second-stage load units
+(2u/2u at 2.5 uA) are out of saturation there, at 1.2 uS each against 0.7 uS
+for xn2, which takes about 25 dB from the second stage. The row ota_gain stays
+open until the second stage gets more headroom at the top of its swing.
+
+With the quad and the OTA both extracted, the loop bench at fast_hot gives
+pm_low_deg = 57.3 and pm_high_deg = 57.5 degrees, against 53.0 and 56.9 with
+the quad alone extracted and the OTA's wire estimates in place. The extracted
+wiring on OUT is 93 fF and on TRIMA 122 fF, which includes the Miller
+capacitor's bottom plate, against estimates of 30 fF and 10 fF. The trim bench
+at typical gives span_mv = 11.09 (span_low_mv = 11.46), quad and OTA extracted.

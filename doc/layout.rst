@@ -143,3 +143,74 @@ the same length to the port edge, and no clock or logic net runs beside them.
 The output zone dissipates up to about 1 mW. It is kept at least 50 um from
 the quad's nearest unit and on the quad's vertical axis in the analog top, so
 that its heat reaches both stacks alike (see the leg table above).
+
+Drawn OTA
+~~~~~~~~~
+
+``layout/mdiv_ota.py`` draws the cell as nine rows of kit PCells stacked away
+from the port edge. The port edge is the cell's bottom edge and faces the quad.
+
+.. list-table:: OTA rows, from the port edge
+   :header-rows: 1
+
+   * - Row
+     - Devices
+     - Bulk
+   * - pair
+     - xpc and xpd as 10u/2u units of two fingers in the order C, D, D, C, with
+       a 5u/2u dummy at each end
+     - own n-well on TS
+   * - load
+     - xnl1 and xnl2 as 4u/8u single-finger units in the order xnl2, xnl1,
+       xnl1, xnl2, with a dummy at each end
+     - substrate
+   * - tail
+     - four tail units, xpb, four tail units, then xp2a to xp2p as one 32u/2u
+       device of 16 fingers, xcp, xcz and xco
+     - VDDA well
+   * - second stage
+     - xn2 and xn2l
+     - substrate
+   * - clamp
+     - xcs, xcy, xcm and the rppd xrz laid along the row
+     - substrate
+   * - capacitors
+     - xcpb (20 um) and xcc (36 um)
+     - none
+   * - output
+     - xms, xm0, xmo, xuc, xur2 and xur
+     - VDDA well, shared with the next row
+   * - cascode
+     - xmsc, xm0c, xmoc, xmok and the four IOUT and K switches
+     - VDDA well
+   * - MB sink
+     - xns1, xns2, xnf1 to xnf4 as one 16u/2u device of four fingers, and xurs
+     - substrate
+
+Every transistor is placed with its fingers joined by ``Drawing.mos``. Each
+row has one Metal3 track per net below it (sources, capacitor plates and
+resistor ends) and one above it (drains and gates), reached by Metal2 risers.
+The outermost track on each side lies over a tie strip, a ptap1 in the
+substrate and an own n+ strip in an n-well, so every NMOS lies within 15 um of
+a substrate tie (LU.b asks 20 um). A net that joins more than one track runs on a vertical
+Metal4 spine in a channel along the left edge, with the two supplies 3 um wide.
+Every port is the bottom end of its spine, labelled on Metal4 at the port
+edge. C and D run on neighbouring spines of equal width.
+
+The dummies have every terminal on their bulk, so LVS drops them. The sixteen
+second-stage load units and xnf1 to xnf4 are drawn as one device each, which
+LVS matches after merging the schematic's parallel units. The Miller
+capacitor's bottom plate (Metal5) is on TRIMA and its top plate on CZ, in the
+schematic's terminal order.
+
+.. list-table:: Drawn OTA
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - size
+     - 160.6 um by 274.5 um
+   * - area (sign-off figure mdiv_ota.area_um2)
+     - 44,090 um²
+   * - output group to the port edge
+     - 157 um

@@ -229,15 +229,28 @@ and 200 uA.
      - 91.6 dB
 
 The schematic gives the same 65.3 dB at fast_hot and 1.5 uA, so the miss is in
-the circuit and not in the layout. M0 is then in weak inversion at 1.5 uA and
-its gate, OUT, sits 0.33 V below VDDA. The sixteen second-stage load units
-(2u/2u at 2.5 uA) are out of saturation there, at 1.2 uS each against 0.7 uS
-for xn2, which takes about 25 dB from the second stage. The row ota_gain stays
-open until the second stage gets more headroom at the top of its swing.
+the circuit and not in the layout. M0 is then in weak inversion and its gate,
+OUT, sits 0.33 V below VDDA. The sixteen second-stage load units (2u/2u at
+2.6 uA) are out of saturation there and show 1.2 uS each, 19 uS together,
+against 0.7 uS for xn2, so they set the second stage's output resistance. The
+row ota_gain stays open until the second stage gets more headroom at the top of
+its swing.
 
-With the quad and the OTA both extracted, the loop bench at fast_hot gives
-pm_low_deg = 57.3 and pm_high_deg = 57.5 degrees, against 53.0 and 56.9 with
-the quad alone extracted and the OTA's wire estimates in place. The extracted
-wiring on OUT is 93 fF and on TRIMA 122 fF, which includes the Miller
-capacitor's bottom plate, against estimates of 30 fF and 10 fF. The trim bench
-at typical gives span_mv = 11.09 (span_low_mv = 11.46), quad and OTA extracted.
+.. list-table:: Loop bench at fast_hot
+   :header-rows: 1
+
+   * - Netlist
+     - pm_low_deg
+     - pm_high_deg
+   * - quad extracted, OTA schematic with its wire estimates
+     - 56.6
+     - 60.1
+   * - quad and OTA extracted
+     - 57.3
+     - 57.5
+
+The drawn OTA lowers the margin at 200 uA by 2.6 degrees and raises the one at
+1.5 uA by 0.7 degrees. Its extracted wiring is 93 fF on OUT and 122 fF on TRIMA,
+which includes the Miller capacitor's bottom plate, against estimates of 30 fF
+and 10 fF. The trim bench at typical, quad and OTA extracted, gives
+span_mv = 11.09 (span_low_mv = 11.46).

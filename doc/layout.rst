@@ -150,6 +150,9 @@ Drawn OTA
 ``layout/mdiv_ota.py`` draws the cell as nine rows of kit PCells stacked away
 from the port edge. The port edge is the cell's bottom edge and faces the quad.
 
+.. image:: mdiv_ota.png
+   :width: 50%
+
 .. list-table:: OTA rows, from the port edge
    :header-rows: 1
 

@@ -246,11 +246,11 @@ its swing.
      - 56.6
      - 60.1
    * - quad and OTA extracted
-     - 57.3
-     - 57.5
+     - 57.4
+     - 57.4
 
-The drawn OTA lowers the margin at 200 uA by 2.6 degrees and raises the one at
-1.5 uA by 0.7 degrees. Its extracted wiring is 93 fF on OUT and 122 fF on TRIMA,
+The drawn OTA lowers the margin at 200 uA by 2.7 degrees and raises the one at
+1.5 uA by 0.8 degrees. Its extracted wiring is 87 fF on OUT and 116 fF on TRIMA,
 which includes the Miller capacitor's bottom plate, against estimates of 30 fF
 and 10 fF. The trim bench at typical, quad and OTA extracted, gives
 span_mv = 11.09 (span_low_mv = 11.46).

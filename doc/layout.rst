@@ -197,6 +197,7 @@ The outermost track on each side lies over a tie strip, a ptap1 in the
 substrate and an own n+ strip in an n-well, so every NMOS lies within 15 um of
 a substrate tie (LU.b asks 20 um). A net that joins more than one track runs on a vertical
 Metal4 spine in a channel along the left edge, with the two supplies 3 um wide.
+Nets whose spines do not overlap in height share a lane of the channel.
 Every port is the bottom end of its spine, labelled on Metal4 at the port
 edge. C and D run on neighbouring spines of equal width.
 
@@ -212,8 +213,8 @@ schematic's terminal order.
    * - Item
      - Value
    * - size
-     - 160.6 um by 274.5 um
+     - 147.1 um by 274.5 um
    * - area (sign-off figure mdiv_ota.area_um2)
-     - 44,090 um²
+     - 40,383 um²
    * - output group to the port edge
      - 157 um

@@ -13,6 +13,7 @@ SPINE_ORDER = ["VSS", "VDDA", "TS", "C", "D", "TRIMA", "TRIMB", "PB", "NB", "OUT
                "S0", "SS", "SO", "SM", "SN2"]
 POWER = {"VSS", "VDDA"}
 SPINE, POWER_SPINE, SPINE_SPACE = 700, 3000, 800
+LANE_SPACE = 2000
 
 # rows: metal3 tracks above and below, a well tie outermost on each side
 TRACK, TRACK_SPACE = 500, 600
@@ -156,22 +157,40 @@ def plan():
 
 
 def spines(rows):
-    """x of every net that joins more than one track or is a port"""
-    count = {}
+    """x of every net that joins more than one track or is a port; nets whose spans do not
+    overlap share a lane"""
+    spans = {}
     for row in rows:
-        for _, net in row["tracks"]:
-            count[net] = count.get(net, 0) + 1
-    nets = [net for net in SPINE_ORDER if count.get(net, 0) > 1 or net in PORTS]
-    missing = set(count) - set(SPINE_ORDER)
+        for (_, net), (t1, t2) in row["tracks"].items():
+            low, high, count = spans.get(net, (t1, t2, 0))
+            spans[net] = (min(low, t1), max(high, t2), count + 1)
+    missing = set(spans) - set(SPINE_ORDER)
     if missing:
         raise ValueError(f"no spine place for {sorted(missing)}")
-    placed = {}
+    lanes = []
+    lane_of = {}
+    for net in SPINE_ORDER:
+        if net not in spans or (spans[net][2] < 2 and net not in PORTS):
+            continue
+        low = 0 if net in PORTS else spans[net][0]
+        high = spans[net][1]
+        for index, (power, taken) in enumerate(lanes):
+            if power or net in POWER:
+                continue
+            if all(high + LANE_SPACE < start or low > end + LANE_SPACE for start, end in taken):
+                taken.append((low, high))
+                lane_of[net] = index
+                break
+        else:
+            lanes.append((net in POWER, [(low, high)]))
+            lane_of[net] = len(lanes) - 1
+    positions = []
     x = 1000
-    for net in nets:
-        width = POWER_SPINE if net in POWER else SPINE
-        placed[net] = (x, x + width)
+    for power, _ in lanes:
+        width = POWER_SPINE if power else SPINE
+        positions.append((x, x + width))
         x += width + SPINE_SPACE
-    return placed, x
+    return {net: positions[index] for net, index in lane_of.items()}, x
 
 
 def place_item(drawing, item, cursor, y):

@@ -306,3 +306,65 @@ Iin1 to zero from 22 to 30 us and steps it back to 50 uA (Iout = 50 uA). The
 recovery is counted from the end of that step. The row output_clamp holds the
 larger peak to 500 uA at every corner. The ramp peak comes at the end of the
 ramp and leaves less than 4% of margin at fast_hot.
+
+Drawn OTA
+---------
+
+Two DRC failures came up on the first build of the OTA layout. Risers that
+landed on a tie track placed their own Via2 over the tie's via array, and the
+overlapping cuts made vias of the wrong size and spacing (V2.a, V2.b). Such
+risers now end on the tie's Metal2 without a via of their own. The contact
+strips of xurs (0.3 um wide) were 0.072 um² of Metal1, under the 0.09 um²
+minimum (M1.d), so ``Drawing.mos`` now lengthens a short finger's strips
+downward.
+
+The ota bench measures the open-loop gain of the OTA alone from C to OUT at
+10 Hz. D is held at ac ground by 1 F, so the loop through M0 closes at dc only,
+and M0's gate is on OUT. The bench takes the smallest gain of Iout = 1.5, 50
+and 200 uA.
+
+.. list-table:: OTA open-loop gain, ota bench, extracted OTA
+   :header-rows: 1
+
+   * - Corner
+     - 1.5 uA
+     - 50 uA
+     - 200 uA
+   * - typical
+     - 94.3 dB
+     - 98.1 dB
+     - 93.2 dB
+   * - slow_cold
+     - 101.0 dB
+     - 98.8 dB
+     - 92.3 dB
+   * - fast_hot
+     - 65.3 dB
+     - 89.6 dB
+     - 91.6 dB
+
+The schematic gives the same 65.3 dB at fast_hot and 1.5 uA, so the miss is in
+the circuit and not in the layout. M0 is then in weak inversion and its gate,
+OUT, sits 0.33 V below VDDA. The sixteen second-stage load units (2u/2u at
+2.6 uA) are out of saturation there and show 1.2 uS each, 19 uS together,
+against 0.7 uS for xn2, so they set the second stage's output resistance. The
+row ota_gain stays open until the second stage gets more headroom at the top of
+its swing.
+
+.. list-table:: Loop bench at fast_hot
+   :header-rows: 1
+
+   * - Netlist
+     - pm_low_deg
+     - pm_high_deg
+   * - quad extracted, OTA schematic with its wire estimates
+     - 56.6
+     - 60.1
+   * - quad and OTA extracted
+     - 57.4
+     - 57.4
+
+The drawn OTA lowers the margin at 200 uA by 2.7 degrees and raises the one at
+1.5 uA by 0.8 degrees. Its extracted wiring is 87 fF on OUT and 116 fF on TRIMA,
+which includes the Miller capacitor's bottom plate, against estimates of 30 fF
+and 10 fF.

@@ -30,7 +30,7 @@ MODELS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 build/corners/typical.sp: KIT = mos_tt res_typ cap_typ hbt_typ 27 3.3 1.2
 build/corners/slow_cold.sp: KIT = mos_ss res_wcs cap_wcs hbt_wcs -40 3.0 1.08
 build/corners/fast_hot.sp: KIT = mos_ff res_bcs cap_bcs hbt_bcs 125 3.6 1.32
-build/corners/%.sp:
+build/corners/%.sp: Makefile
 	mkdir -p build/corners
 	set -- $(KIT); { \
 	  echo "* $* corner"; \

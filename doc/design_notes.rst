@@ -206,6 +206,73 @@ current, so the followers run at 20 to 40 uA. The mismatch bench checks the
 smaller follower current at that point in each of 30 samples (row follower_min,
 at least 5 uA).
 
+Input cascodes collapsed at low current and 125 C
+-------------------------------------------------
+
+The input diodes of the channels were cascoded from fixed gates (VCN, VCP). At
+5 uA and fast_hot the diode's Vgs (0.48 V) fell below VCN less the cascode's
+Vgs, so the input cascode went into triode. That gave 3.53% at (5, 5.1, 17) uA
+and 331 mV between an input device and its copy (gain bench, fast_hot,
+schematic, after calibration). No fixed gate fits 5 to 200 uA at both fast_hot
+and slow_cold. The input devices are now plain diodes, and each copy's cascode
+gate comes from a one-tenth replica of its channel, so the copy sits at its
+diode's Vds. The replica runs up to 13% high at 5 uA through channel-length
+modulation, and the DIBL between the copy cascode and the replica's diode
+added as much, so the NMOS copy cascodes are 2 um long. The same point then
+read 1.12% with 20 mV between the pair (gain bench, fast_hot, schematic).
+
+The new replica nodes first had no wire estimate, and the slow_cold cal and
+gain transients stopped at the 4.5 us clock edge with a 1e-20 s step on D1.
+With 20 fF on each of them both run through. The stall depends on the step
+history, so another change to the core can bring it back (see "Mismatch sample
+stalled on the extracted quad").
+
+Follower loops close to oscillation
+-----------------------------------
+
+With one 20 by 20 um MIM from each collector node to ground, the follower bench
+gave 5 to 17 degrees of margin at 200 uA (typical, schematic). The follower's
+own pole sits near 35 MHz, not 0.3 GHz, because node D (or C) loads MB (or MA)
+through the low impedance of D4 (or D1). A 30 by 30 um MIM now bridges each
+follower's gate and source, so the loop passes that pole, and the ground MIMs
+grew to 30 by 30 um to keep the crossover at 200 uA below the cascode pole. The
+bridging MIM joins the gate side of the probe (GA, GB): on the collector side it
+would close a second path around the probe and the bench would read the
+follower alone. The least margin was then 66 degrees at slow_cold on the
+schematic and is 51 degrees with the quad and the OTA extracted (follower
+bench). The first bench compared a string in an ngspice ``if``, which ngspice
+reads as a vector, so every run measured loop A twice. The loops are now
+numbered.
+
+Quad array and its followers
+----------------------------
+
+The kit draws its 10% area mismatch for every npn13G2 instance whatever its
+Nx, so six Nx = 8 instances a diode gave 9.24% log-domain sigma for the quad
+alone, and twelve units of Nx = 4 with the same 48 emitters give 4.50% (quad
+alone, 30 seeds, typical, operating points, schematic, before calibration).
+The followers, their collector cascodes and the four MIMs moved into a cell of
+their own (mdiv_follow), so that the drawn quad is the matched array alone.
+
+The first drawing left the dummies' collector, base and emitter on a floating
+node of their own. The fast_hot gain points did not converge with those nodes
+(make legs), so every dummy is tied to its substrate ring. The first drawing
+also had no contact on the units' p+ rings, which the kit's deck counts as
+ties, so most N+ areas were more than 20 um from a tied contact. Every ring is
+now contacted into Metal1 strips taken to the VSS trunk. With full-width
+collector plates under a 6.5 um emitter band, C and D each carried more than
+300 fF of extracted wiring and the OTA loop lost about 7 degrees at fast_hot.
+Narrow risers and a 3.2 um emitter band took C to MA from 206 fF to 95 fF.
+
+Mismatch sample stalled on the extracted quad
+---------------------------------------------
+
+With the quad extracted, mismatch sample 1 stopped at the 12.5 us clock edge
+with a 1e-20 s step on a D1 unit. A step limit of 5 ns or a gmin of 10 pS each
+let it run through to the same result (ugain_err_cal_pct −0.021% both ways).
+The mismatch benches now use gmin = 1e-11, which costs no run time, while the
+other whole-circuit benches keep the default.
+
 OTA offset held by the first-stage load
 ---------------------------------------
 
@@ -368,3 +435,87 @@ The drawn OTA lowers the margin at 200 uA by 2.7 degrees and raises the one at
 1.5 uA by 0.8 degrees. Its extracted wiring is 87 fF on OUT and 116 fF on TRIMA,
 which includes the Miller capacitor's bottom plate, against estimates of 30 fF
 and 10 fF.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings that the
+specification's ranges allow (``make crossings``, which uses the corners of
+``benches/extra.toml``), with the quad and the OTA extracted and the other blocks
+as schematics. Every row of these benches holds at every crossing. The follower
+and OTA loops keep less than their designed margin (60 and 55 degrees) at some
+crossings, as they do at fast_hot on the extracted core.
+
+.. list-table:: Crossing runs (extracted quad and OTA, after calibration for cal)
+   :header-rows: 1
+
+   * - Crossing
+     - trim span_mv
+     - loop pm_low / pm_high
+     - follower pm_min
+     - cmp wrong
+     - cal done, iout_err
+   * - slow_cold at 3.6 V
+     - 8.89
+     - 62.7 / 89.9
+     - 51.1
+     - 0
+     - 1, 0.58%
+   * - fast_hot at 3.0 V
+     - 9.28
+     - 56.4 / 58.2
+     - 56.7
+     - 0
+     - 1, 0.02%
+   * - ss, bcs passives, 3.0 V, −40 C
+     - 8.85
+     - 52.4 / 83.7
+     - 51.1
+     - 0
+     - 1, 0.53%
+   * - ff, wcs passives, 3.6 V, 125 C
+     - 9.33
+     - 69.1 / 57.8
+     - 58.7
+     - 0
+     - 1, 0.10%
+   * - sf, typical passives
+     - 8.71
+     - 56.3 / 84.5
+     - 53.0
+     - 0
+     - 1, 0.32%
+   * - fs, typical passives
+     - 9.00
+     - 58.5 / 85.4
+     - 53.9
+     - 0
+     - 1, 0.36%
+
+Review runs
+-----------
+
+``make review`` runs the cases of the design review that no sign-off bench
+makes. The zero-input cases are covered by the clamp bench and its row
+output_clamp, and the copy ratios of every mismatch sample are printed by the
+mismatch bench.
+
+.. list-table:: Review runs (extracted quad and OTA)
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Result
+   * - trim settling, code 100000 to 110000 and to 010000, Iout read 480 ns
+       after the step, error in codes of the final step
+     - slow_cold
+     - 0.131 code, above the 1/8 code that the plan asks
+   * - same
+     - fast_hot
+     - 0.003 code
+   * - same
+     - slow_cold at 3.6 V
+     - 0.125 code
+   * - output step, Iin1 150 to 200 uA and back at Iin2 = Iin3 = 17 uA
+     - fast_hot
+     - no overshoot (under 0.01%), 1% settling in 595 ns up and 490 ns down

@@ -3,10 +3,13 @@ Design review
 
 The plan of cusp-mdiv was reviewed before design work by hand calculation from
 the kit's model cards. A second review of the plan added three cases (rows 13
-to 15). Each row gives the failing case, its severity, the fix and the run that
+to 15). The review of the first landing on the schematic gave rows 16 to 27,
+and an independent review of the core's floorplan, given only the
+specification, the architecture and the floorplan, gave rows 28 to 32. Each row gives the failing case, its severity, the fix and the run that
 covers it. Figures are from the schematic at the typical corner unless a corner
 is named, after calibration, made by ``signoff sim signoff/mdiv.toml BENCH``
-with the bench named. "Not run yet" marks a run that does not exist yet; each
+with the bench named. From row 16 on, "extracted" marks a figure with the quad and the OTA drawn
+and extracted. "Not run yet" marks a run that does not exist yet; each
 such run is listed in ``signoff/pending``.
 
 .. list-table::
@@ -150,3 +153,105 @@ such run is listed in ``signoff/pending``.
      - loop bench: 83.5 degrees, the least of the five 200 uA points
        (88.7 at Iin3 = 5 uA, 87.2 and 94.7 with the copy moved by +10 and
        −10 uA)
+   * - 16
+     - Input cascodes collapse at low current and 125 C
+     - At 5 uA and fast_hot the input node fell below the cascode's gate less its Vgs, the input cascode went into triode, and the copy read +1.05% (NMOS) and +0.66% (PMOS): 3.53% at (5, 5.1, 17) uA
+     - risks the gain limit once extracted
+     - The input devices are plain diodes, and each copy's cascode gate comes from a one-tenth replica of its channel, so each copy sits at its diode's Vds from 5 to 200 uA
+     - gain bench, own row mirror_vds_match (at most 40 mV): 20.4 mV and 1.05% at fast_hot, extracted; gain_error_2pct met at every corner (see the README)
+   * - 17
+     - Gain grid skips Iin3 below 17 uA
+     - Legal inputs include Iin3 = 5 uA (ratio 1.0) and 10 uA (ratios 0.5 to 1.0)
+     - coverage
+     - Iin3 = 5 uA (ratio 1.0) and 10 uA (ratios 0.5, 1.0) added to the gain bench
+     - gain bench, every corner
+   * - 18
+     - Trim headroom taken by the quad's instance mismatch
+     - Untrimmed sigma 10.8%, sample 23 needed code 60 of 63
+     - trim headroom, yield
+     - Each diode is twelve units of Nx = 4; the OTA's first-stage load is 8u/8u
+     - mismatch bench, 30 samples: untrimmed sigma 5.38%, final codes 24 to 39, own row trim_headroom (at least 4 codes): 24
+   * - 19
+     - LSB and span set without the mismatch run
+     - 0.36 mV a step is 1.8% of gain at −40 C
+     - cal accuracy against trim headroom
+     - The largest untrimmed offset is about 2.5 mV, so the 8 mV floor sets the span; the unit is 1/300 of a tail unit
+     - trim bench: 8.85 mV at slow_cold, 8.71 mV at the sf crossing; cal bench: 0.38%, 0.57% (slow_cold), 0.10% (fast_hot)
+   * - 20
+     - Uncalibrated copies smaller than planned
+     - The three IREF copies and the K sink were 160 um²
+     - margin
+     - 360 um² each (60u/6u), one matched group
+     - mismatch bench: calibrated sigma 0.70%; copy ratios printed per sample, sigma 0.31 to 0.33%
+   * - 21
+     - IOUT spike at power-up
+     - IOUT peaked at 0.94 mA during the ramp with CAL_EN low
+     - a PFC start-up pulse
+     - Pull-down of the second stage limited near 80 uA, current clamp at a 1/29 replica with gain 10, upper clamp from a full-size replica at 30 nA
+     - clamp bench, own row output_clamp (at most 500 uA): 482, 470, 486 uA, schematic OTA
+   * - 22
+     - Benches name the kit by an absolute path; the static benches repeat the top's wiring
+     - harness.sp, core.sp and the corner headers named /opt/pdk
+     - portability
+     - Kit cells through signoff's include with $PDK_ROOT; one analog top (mdiv_analog) used by the chip top and every static bench; corner headers written by the Makefile
+     - CI on a clean clone
+   * - 23
+     - Heat from M0 into the quad
+     - 0.1 K between the stacks moves the gain by about 1.5%
+     - gain error and distortion at line frequency
+     - Output group at the OTA's far end, at least 50 um from the quad on its axis; rows mirrored so each stack has an outer and an inner pair
+     - floorplan estimate (layout/legs.py): about 1 mK between the stacks at 2 mW, 0.015% of gain; make legs
+   * - 24
+     - Probes do not survive extraction
+     - Benches read inner nodes and devices of the quad and the OTA
+     - unity_sigma, follower_min and gain_error would fail once drawn
+     - Follower drains measured through 0 V sources in the analog top, K2, K3 and the follower gates brought out as ports, OTA probes dropped
+     - every bench runs on the extracted core (signoff run)
+   * - 25
+     - Follower loops not shown stable
+     - Hand estimate of about 20 degrees for follower B at (5, 60, 200) uA
+     - risks oscillation
+     - A 30 um MIM from each follower's gate to its source, and 30 um MIMs from the collector nodes to ground
+     - follower bench, locked row follower_phase_margin: 68 degrees at typical on the schematic, 51 degrees at the least crossing, extracted
+   * - 26
+     - Extraction cannot see the quad's leg resistance or the heat from M0
+     - A 1.1 ohm leg gives 0.73% at slow_cold
+     - the layout's gain errors go unjudged
+     - Leg resistance and temperature rise estimated from the drawn geometry
+     - make legs: largest change of the gain error 0.086% (typical), 0.113% (slow_cold), 0.062% (fast_hot), each at (200, 5.1, 17) uA; the first two were run with the earlier 1 mW heat estimate, fast_hot with 2 mW
+   * - 27
+     - The model can land one code from the transistors
+     - One LSB is 1.1 to 1.8% of gain
+     - model_agreement flips on small changes
+     - Belongs to the model, not built yet
+     - not run yet (signoff/pending, model)
+   * - 28
+     - Most quad units were far from a contacted substrate tie
+     - The units' p+ rings had no contacts and the only ties were at the port edge, 113 um from the farthest unit
+     - latch-up
+     - Every unit's ring is contacted into Metal1 strips along its row, taken to the VSS trunk
+     - layout/kit_rules.py: LU.b 0; signoff drc and lvs of mdiv_core
+   * - 29
+     - D1 and D4 legs differ because the trunks are fed from the port edge
+     - Up to 25 uV at (200, 5.1, 17) uA, 0.125% at slow_cold
+     - margin
+     - No change; the error is within the series-resistance budget and make legs measures it
+     - make legs (row 26)
+   * - 30
+     - The floorplan did not describe the drawn array
+     - Row order, band height and heating order in the text differed from the script
+     - minor
+     - Floorplan rewritten from the script's constants
+     - layout floorplan
+   * - 31
+     - The output group dissipates about 2 mW, not 1 mW
+     - M0, M0s and M0o at 200 uA and 3.6 V with IOUT at 0 V
+     - minor
+     - Estimates use 2 mW
+     - layout/legs.py
+   * - 32
+     - C and D had different neighbours in the array
+     - About 19 fF more on D than on C
+     - minor
+     - VSS bands beside the outer rows
+     - extraction: 311 fF on C and on D

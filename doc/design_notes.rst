@@ -118,12 +118,15 @@ Trim range wider than the offset needs
 
 With the larger OTA load and twelve units a diode, the untrimmed sigma fell to
 5.4% and the largest untrimmed offset of the 30 mismatch samples to about
-2.5 mV (mismatch bench, typical, schematic, before calibration), so the final
-codes lay between 24 and 39. The 11.1 mV span only coarsened the step, which
-at 0.36 mV was 1.8% of gain at −40 C. The unit is now 0.3 um by 90 um, 1/300 of
-a tail unit, which sets the smaller end of the range at 8.85 mV at slow_cold
-and 8.71 mV at the weakest crossing (sf), above the 8 mV floor and well above
-the largest offset plus four codes (trim bench, schematic).
+2.5 mV (mismatch bench, typical, quad extracted, OTA schematic, before
+calibration), so the final codes lay between 24 and 39. The 11.1 mV span only
+coarsened the step, which at 0.36 mV was 1.8% of gain at −40 C. The unit is
+now 0.3 um by 90 um, 1/300 of a tail unit, which sets the smaller end of the
+range at 8.85 mV at slow_cold and 8.71 mV at the weakest crossing (sf), above
+the 8 mV floor (trim bench, schematic trim DAC). With the OTA extracted as well,
+the untrimmed sigma is 7.0%, the calibrated sigma 0.58%, and the final code of
+every sample lies at least 15 codes from either end (mismatch bench, typical,
+30 samples, row trim_headroom).
 
 Quad cascode bias stalled at start-up
 -------------------------------------

@@ -43,7 +43,10 @@ alone), with the bench named in the last column; `signoff sim CONFIG BENCH
 | same, worst corner | 0.62% | 4% | slow_cold | after | function |
 | largest gain error, Iin1 5 to 200 uA, Iin2/Iin3 0.3 to 1.0, Iin3 5 to 200 uA | 0.73% to 0.96% | 4% (2% stretch) | all three, worst slow_cold | after | gain |
 | same at Iin1 = 1 uA (stretch) | 2.11% to 3.17% | 4% | all three, worst fast_hot | after | gain |
-| unity-gain error, sigma of 30 mismatch samples | see mismatch | 1.2% | typical | after | mismatch |
+| unity-gain error, sigma of 30 mismatch samples | 0.58% | 1.2% | typical | after | mismatch |
+| same | 7.04% | reported | typical | before (mid code) | mismatch |
+| least follower current at (200, 17, 17) uA, 30 samples | 12.1 uA | 5 uA | typical | after | mismatch |
+| least distance of the final code from 0 and 63, 30 samples | 15 codes | 4 codes | typical | after | mismatch |
 | THD, 100 kHz, Iin1 10 to 200 uA, Iin2/Iin3 = 0.45 | 0.50% to 0.77% | 2% | all three | after | thd |
 | OTA loop phase margin at Iout = 1.5 uA | 57.0° to 63.2° | 45° | all three | mid code | loop |
 | OTA loop phase margin at Iout = 200 uA | 57.6° to 89.9° | 45° | all three | mid code | loop |
@@ -59,9 +62,7 @@ alone), with the bench named in the last column; `signoff sim CONFIG BENCH
 | OTA alone, open-loop gain, least of Iout = 1.5, 50, 200 uA | 65.3 dB to 93.2 dB | 80 dB | all three, fast_hot misses | none | ota (mdiv_core) |
 | unknown outputs after reset | 0 | 0 | RTL | none | logic |
 
-The mismatch figures (unity-gain sigma after and before calibration, the least
-follower current and the trim code's distance from either end) are in
-`doc/design_notes.rst` with the run that made them. The transfer curves and the
+The transfer curves and the
 error after calibration at typical come from the gain bench and are drawn by
 `make` with scripts/plot_transfer.py:
 

@@ -522,3 +522,8 @@ mismatch bench.
    * - output step, Iin1 150 to 200 uA and back at Iin2 = Iin3 = 17 uA
      - fast_hot
      - no overshoot (under 0.01%), 1% settling in 595 ns up and 490 ns down
+   * - 30 mismatch samples, calibrated at the reference, then held at
+       (200, 5.1, 17) uA
+     - typical
+     - gain error −2.29% to +2.54%, sigma 1.20% (0.58% at 100 uA in the same
+       samples), within the 4% limit in every sample

@@ -31,9 +31,10 @@ such run is listed in ``signoff/pending``.
      - D2 and D3 are diode-connected through NMOS followers. Each bottom diode
        carries its own input, and the rough sinks at MA and MB only set the
        follower current
-     - gain bench at (200, 5.1, 17) and (200, 17, 17) uA among its 63 points:
-       1.03% worst point. The 30-sample mismatch run at (200, 5.1, 17) uA for
-       the datasheet: not run yet
+     - gain bench at (200, 5.1, 17) and (200, 17, 17) uA among its points:
+       0.96% worst point over the corners, extracted. make review, 30 mismatch
+       samples at (200, 5.1, 17) uA after calibration: −2.29% to +2.54%,
+       sigma 1.20%
    * - 2
      - No headroom for the sinks at MA and MB
      - At fast_hot V(MA) is about 0.46 V with 200 uA in the sink, and a
@@ -70,31 +71,34 @@ such run is listed in ``signoff/pending``.
      - risks the high-current phase margin
      - The mirror at MB only biases follower B, whose loop takes the changes
        of Iout
-     - loop bench at Iout = 200 uA with Iin3 = 17 uA: 84.9 degrees. The step
-       at fast_hot: not run yet
+     - loop bench at Iout = 200 uA: 57.6 degrees least over the corners,
+       extracted. make review, output step at fast_hot: no overshoot, 1%
+       settling in 595 ns
    * - 6
      - Centring cell of the wrong polarity
      - A cell on during the decisions and off after leaves +½ to +1½ LSB
      - blocks the calibration accuracy limit
      - The cell is off during the decisions and switched on with the final
        code, steered like a set bit
-     - cal bench: 0.27%. The planted fault with the flipped polarity and the
-       model's offset sweep: not built yet
+     - cal bench: 0.07 to 0.53% over the corners, extracted. The model's
+       offset sweep: not built yet
    * - 7
      - Trim span short at one end
      - Mid code 100000 leaves 31 LSB above it, 7.87 mV at slow_cold
      - blocks the trim span limit at slow_cold
-     - DAC unit taken from the OTA tail, span above 11 mV at each end
-     - trim bench, smaller end: 11.09 mV. The 3.6 V slow-and-cold crossing:
-       not run yet
+     - DAC unit taken from the OTA tail; its length sets the smaller end near
+       8.85 mV (row 19)
+     - trim bench, smaller end: 8.85 mV at slow_cold; make crossings: 8.89 mV
+       at slow_cold with 3.6 V, 8.71 mV least (sf)
    * - 8
      - Calibration residual budget did not close
      - With the true LSB the residual reached about 1%
      - risks the calibration accuracy limit
      - R_K of 164 kohm and an LSB of about 0.3 mV at typical, with the
        compensation of row 4
-     - cal bench: 0.27%. The settling runs 100000 to 110000 and 100000 to
-       010000: not run yet
+     - cal bench: 0.53% at slow_cold, extracted. make review, settling after
+       a 16-code step: 0.131 code at slow_cold against 1/8 (listed in
+       signoff/pending), 0.125 at slow_cold with 3.6 V, 0.003 at fast_hot
    * - 9
      - Mismatch outside the calibrated path
      - Eight untrimmed devices gave sigma of 1.5 to 1.9% against the 1.2%
@@ -102,15 +106,16 @@ such run is listed in ``signoff/pending``.
      - risks the unity-gain sigma limit
      - M0o itself is compared at K. The remaining copies are large devices in
        strong inversion
-     - mismatch bench, 30 samples: 0.905% after calibration, 10.8% before.
-       The side run of copy ratios: not run yet
+     - mismatch bench, 30 samples: 0.58% after calibration, 7.04% before,
+       extracted; copy ratios printed per sample (row 20)
    * - 10
      - Zero inputs
      - Iin3 = 0 drove M0 to several mA
      - minor for the limits, serious in a PFC controller
-     - Lower clamp of the M0 gate, M0 held below about 500 uA. The upper clamp
-       is not built yet
-     - zero-input runs: not run yet
+     - Current clamp and upper clamp of the M0 gate (row 21)
+     - clamp bench, Iin3 = 0 then 17 uA and Iin1 through zero: row
+       output_clamp, 496 uA at fast_hot; recovery to 1% in 0.35 to 0.45 us
+       (schematic OTA)
    * - 11
      - Clock absent or stopped
      - With no clock the inputs stayed on the reference and IOUT read about

@@ -1,7 +1,9 @@
 * mdiv_ota open-loop gain from c to out, d held at ac ground by a large capacitor
 .include $ROOT/cells/mdiv_ota.spice
 .param iout=50u
-.option method=gear reltol=1e-5
+* rshunt: without it newton lands on a nan in the bench diodes' self-heating at 200 ua, slow_cold, extracted,
+* and the transient fallback then holds d on its 1 f capacitor; with 1 tohm the gain moves by under 0.01 db
+.option method=gear reltol=1e-5 rshunt=1e12
 
 vdda vdda 0 {vdd}
 
@@ -19,13 +21,19 @@ vcalhb calhb 0 {vdd}
 * m0 gate on the output as in the circuit
 xdut vdda 0 c d mb iout k pb nb vcp calh calhb trima trimb out out mdiv_ota
 
-* d4 of 48 emitters into mb; mb is the low-impedance base node that follower b holds
-xd4a d d mb 0 npn13G2 Nx=8
-xd4b d d mb 0 npn13G2 Nx=8
-xd4c d d mb 0 npn13G2 Nx=8
-xd4d d d mb 0 npn13G2 Nx=8
-xd4e d d mb 0 npn13G2 Nx=8
-xd4f d d mb 0 npn13G2 Nx=8
+* d4 as drawn, twelve units of four emitters, into mb; mb is the low-impedance base node that follower b holds
+xd4a d d mb 0 npn13G2 Nx=4
+xd4b d d mb 0 npn13G2 Nx=4
+xd4c d d mb 0 npn13G2 Nx=4
+xd4d d d mb 0 npn13G2 Nx=4
+xd4e d d mb 0 npn13G2 Nx=4
+xd4f d d mb 0 npn13G2 Nx=4
+xd4g d d mb 0 npn13G2 Nx=4
+xd4h d d mb 0 npn13G2 Nx=4
+xd4i d d mb 0 npn13G2 Nx=4
+xd4j d d mb 0 npn13G2 Nx=4
+xd4k d d mb 0 npn13G2 Nx=4
+xd4l d d mb 0 npn13G2 Nx=4
 vmb mb 0 0.7
 
 * the 1 f capacitor holds d at ac ground, so the loop through m0 closes at dc only
@@ -33,12 +41,18 @@ cd d 0 1
 
 * c from a matched diode at the same current, with the ac input in series
 iin vdda cx {iout}
-xd1a cx cx mb 0 npn13G2 Nx=8
-xd1b cx cx mb 0 npn13G2 Nx=8
-xd1c cx cx mb 0 npn13G2 Nx=8
-xd1d cx cx mb 0 npn13G2 Nx=8
-xd1e cx cx mb 0 npn13G2 Nx=8
-xd1f cx cx mb 0 npn13G2 Nx=8
+xd1a cx cx mb 0 npn13G2 Nx=4
+xd1b cx cx mb 0 npn13G2 Nx=4
+xd1c cx cx mb 0 npn13G2 Nx=4
+xd1d cx cx mb 0 npn13G2 Nx=4
+xd1e cx cx mb 0 npn13G2 Nx=4
+xd1f cx cx mb 0 npn13G2 Nx=4
+xd1g cx cx mb 0 npn13G2 Nx=4
+xd1h cx cx mb 0 npn13G2 Nx=4
+xd1i cx cx mb 0 npn13G2 Nx=4
+xd1j cx cx mb 0 npn13G2 Nx=4
+xd1k cx cx mb 0 npn13G2 Nx=4
+xd1l cx cx mb 0 npn13G2 Nx=4
 vin c cx dc 0 ac 1
 
 * iout into an nmos mirror input, k to ground through the comparator's resistor

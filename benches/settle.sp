@@ -2,7 +2,9 @@
 * and iout is read 480 ns later, where the latch would decide; the error is in codes of the final step
 .include $ROOT/benches/core.sp
 * rshunt: the switched-off reference copies leave nodes that only off devices touch
-.option method=gear reltol=1e-4 rshunt=1e10
+* gmin of 10 pS: with the default, the thd and faulted cal runs stalled at a slow_cold clock edge
+* on the extracted quad once the second stage ran at 60 ua
+.option method=gear reltol=1e-4 rshunt=1e10 gmin=1e-11
 .param code2=48
 
 vdda vdda 0 {vdd}

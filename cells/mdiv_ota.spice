@@ -23,31 +23,24 @@ xpd TRIMA D TS TS sg13_hv_pmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u
 xnl1 TRIMB TRIMB VSS VSS sg13_hv_nmos w=8u l=8u ng=2 as=2.4p ad=2.4p ps=18u pd=18u
 xnl2 TRIMA TRIMB VSS VSS sg13_hv_nmos w=8u l=8u ng=2 as=2.4p ad=2.4p ps=18u pd=18u
 
-* second stage, sixteen load units (40 ua); xn2 is four load units, so trima sits at trimb
-* the limiter caps the pull-down near 80 ua, so the current clamp never fights an unbounded stage
-xn2 OUT TRIMA SN2 VSS sg13_hv_nmos w=32u l=8u ng=8 as=9.6p ad=9.6p ps=66u pd=66u
-xn2l SN2 NB VSS VSS sg13_hv_nmos w=32u l=2u ng=8 as=9.6p ad=9.6p ps=66u pd=66u
-xp2a OUT PB VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xp2b OUT PB VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xp2c OUT PB VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xp2d OUT PB VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xp2e OUT PB VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xp2f OUT PB VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xp2g OUT PB VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xp2h OUT PB VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xp2i OUT PB VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xp2j OUT PB VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xp2k OUT PB VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xp2l OUT PB VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xp2m OUT PB VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xp2n OUT PB VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xp2o OUT PB VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xp2p OUT PB VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* second stage, a 60 ua load; xn2 (w/l 6 at 60 ua) runs at the first-stage load's current density
+* (w/l 1 at 10 ua), so trima sits at trimb; l = 4 um keeps its gate capacitance on trima small,
+* which moves the second pole up: 46 degrees of loop margin at 1.5 ua, fast_hot, with 40 ua and l = 8 um
+* the limiter caps the pull-down near 120 ua, so the current clamp never fights an unbounded stage
+xn2 OUT TRIMA SN2 VSS sg13_hv_nmos w=24u l=4u ng=6 as=7.2p ad=7.2p ps=54u pd=54u
+xn2l SN2 NB VSS VSS sg13_hv_nmos w=48u l=2u ng=12 as=14.4p ad=14.4p ps=108u pd=108u
+* the load has its own reference at one eighth of the tail unit's current density: out sits only
+* 0.33 v below vdda at iout = 1.5 ua, fast_hot, where 2u/2u units (vdsat 0.35 v) left saturation
+xsl PL NB VSS VSS sg13_hv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpl PL PL VDDA VDDA sg13_hv_pmos w=16u l=2u as=4.8p ad=4.8p ps=34u pd=34u
+xp2 OUT PL VDDA VDDA sg13_hv_pmos w=384u l=2u ng=24 as=115.2p ad=115.2p ps=792u pd=792u
 
-* miller compensation; rz is about four times 1/gm of the degenerated second stage, and its
-* left-half-plane zero near 8 mhz returns the phase that the limiter takes
-xrz OUT CZ VSS rppd w=1u l=80u
-xcc CZ TRIMA cap_cmim w=36u l=36u
+* miller compensation; rz trades loop margin at 1.5 ua, fast_hot, against trim settling at 50 ua,
+* slow_cold (loop and settle benches): 50 squares gave 55 degrees and 0.03 code, 70 squares
+* 63 degrees and 0.11 code against the 1/8 code allowed
+xrz OUT CZ VSS rppd w=1u l=60u
+* the mim's bottom plate, with its substrate capacitance, sits on cz rather than on trima
+xcc TRIMA CZ cap_cmim w=36u l=36u
 
 * current clamp: a 1/29 replica of m0 passes 10 ua at about 290 ua, the excess times 10 lifts out
 * a gain of 20 made the clamp loop ring at 20 mhz at slow_cold, because it closes on the gate node alone
@@ -88,6 +81,6 @@ xur2 U2 U2 U1 VDDA sg13_hv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xurs U2 NB VSS VSS sg13_hv_nmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xuc VSS U2 OUT VDDA sg13_hv_pmos w=40u l=1u ng=4 as=12p ad=12p ps=84u pd=84u
 
-* tail gate held against out through the load gates
+* tail gate held against vdda
 xcpb PB VDDA cap_cmim w=20u l=20u
 .ends

@@ -124,9 +124,10 @@ coarsened the step, which at 0.36 mV was 1.8% of gain at −40 C. The unit is
 now 0.3 um by 90 um, 1/300 of a tail unit, which sets the smaller end of the
 range at 8.85 mV at slow_cold and 8.71 mV at the weakest crossing (sf), above
 the 8 mV floor (trim bench, schematic trim DAC). With the OTA extracted as well,
-the untrimmed sigma is 7.0%, the calibrated sigma 0.58%, and the final code of
+the untrimmed sigma is 7.8%, the calibrated sigma 0.59%, and the final code of
 every sample lies at least 15 codes from either end (mismatch bench, typical,
-30 samples, row trim_headroom).
+30 samples, row trim_headroom, with the 60 uA second stage of "Second stage out
+of saturation at fast_hot").
 
 Quad cascode bias stalled at start-up
 -------------------------------------
@@ -242,8 +243,8 @@ grew to 30 by 30 um to keep the crossover at 200 uA below the cascode pole. The
 bridging MIM joins the gate side of the probe (GA, GB): on the collector side it
 would close a second path around the probe and the bench would read the
 follower alone. The least margin was then 66 degrees at slow_cold on the
-schematic and is 51 degrees with the quad and the OTA extracted (follower
-bench). The first bench compared a string in an ngspice ``if``, which ngspice
+schematic and is 55.2 degrees with the quad and the OTA extracted (follower
+bench, slow_cold, with the 60 uA second stage). The first bench compared a string in an ngspice ``if``, which ngspice
 reads as a vector, so every run measured loop A twice. The loops are now
 numbered.
 
@@ -393,35 +394,15 @@ The ota bench measures the open-loop gain of the OTA alone from C to OUT at
 and M0's gate is on OUT. The bench takes the smallest gain of Iout = 1.5, 50
 and 200 uA.
 
-.. list-table:: OTA open-loop gain, ota bench, extracted OTA
-   :header-rows: 1
+The first drawn OTA gave 65.3 dB at fast_hot and Iout = 1.5 uA (94.3 and
+101.0 dB at typical and slow_cold), and the schematic gave the same, so the miss
+was in the circuit and not in the layout. M0 is then in weak inversion and its
+gate, OUT, sits 0.33 V below VDDA. The sixteen second-stage load units (2u/2u
+at 2.6 uA on PB, Vdsat 0.35 V) were out of saturation there and showed 1.2 uS
+each, 19 uS together, against 0.7 uS for xn2, so they set the second stage's
+output resistance.
 
-   * - Corner
-     - 1.5 uA
-     - 50 uA
-     - 200 uA
-   * - typical
-     - 94.3 dB
-     - 98.1 dB
-     - 93.2 dB
-   * - slow_cold
-     - 101.0 dB
-     - 98.8 dB
-     - 92.3 dB
-   * - fast_hot
-     - 65.3 dB
-     - 89.6 dB
-     - 91.6 dB
-
-The schematic gives the same 65.3 dB at fast_hot and 1.5 uA, so the miss is in
-the circuit and not in the layout. M0 is then in weak inversion and its gate,
-OUT, sits 0.33 V below VDDA. The sixteen second-stage load units (2u/2u at
-2.6 uA) are out of saturation there and show 1.2 uS each, 19 uS together,
-against 0.7 uS for xn2, so they set the second stage's output resistance. The
-row ota_gain stays open until the second stage gets more headroom at the top of
-its swing.
-
-.. list-table:: Loop bench at fast_hot
+.. list-table:: Loop bench at fast_hot, first drawn OTA
    :header-rows: 1
 
    * - Netlist
@@ -438,6 +419,77 @@ The drawn OTA lowers the margin at 200 uA by 2.7 degrees and raises the one at
 1.5 uA by 0.8 degrees. Its extracted wiring is 87 fF on OUT and 116 fF on TRIMA,
 which includes the Miller capacitor's bottom plate, against estimates of 30 fF
 and 10 fF.
+
+Second stage out of saturation at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The load now has a reference of its own, PL, at one eighth of the tail unit's
+current density (xpl, 16u/2u at 2.5 uA from xsl on NB), so its Vdsat is 0.19 V
+against 0.33 V of headroom at fast_hot and Iout = 1.5 uA (operating point,
+schematic, third attempt below). Three attempts, each run with the ota bench, the loop bench at
+fast_hot and the settle bench at slow_cold (``make review``'s trim settling
+run), with the quad extracted:
+
+1. The same 40 uA load on PL (256u/2u), nothing else changed: 86.3 dB at
+   fast_hot, but the loop margin at Iout = 1.5 uA fell from 57.0 to 45.7
+   degrees (OTA extracted), 0.7 degrees above the limit. The triode load had
+   been damping the loop there. Smaller loads on PL (W/L 64 and 32, schematic
+   OTA) gave 45.4 and 35.5 degrees, so the load's own capacitance is not the
+   cause. The trim settling error at slow_cold fell from 0.131 to 0.088 code;
+   the old load's gates coupled OUT into PB, which also biases the tail and the trim DAC, but
+   that cause was not isolated by a run.
+2. Compensation alone, with the OTA as a schematic in the extracted core: a
+   40 um Miller MIM gave 55.2 degrees but 0.32 code of settling (a 38 um MIM
+   0.19 code); 120 squares of rz gave 53.5 degrees at 1.5 uA and 46.0 at
+   200 uA with Iin3 = 5 uA and the MB copy 10 uA low. Neither keeps both rows.
+3. A faster second stage: 60 uA with xn2 at the first-stage load's current
+   density (24u/4u, W/L 6, against 8u/8u at 10 uA), whose shorter gate puts a
+   quarter of the capacitance on TRIMA, and the limiter scaled to 120 uA. With
+   80 squares of rz that gave 66.1 degrees and 0.150 code; rz then set the
+   trade: 50 squares 55.4 degrees and 0.033 code, 60 squares 59.2 and 0.069,
+   70 squares 62.8 and 0.109 (schematic OTA). The cell keeps 60 squares.
+
+.. list-table:: OTA open-loop gain, ota bench, extracted OTA, third attempt
+   :header-rows: 1
+
+   * - Corner
+     - 1.5 uA
+     - 50 uA
+     - 200 uA
+   * - typical
+     - 96.7 dB
+     - 97.7 dB
+     - 93.0 dB
+   * - slow_cold
+     - 100.6 dB
+     - 98.2 dB
+     - 92.2 dB
+   * - fast_hot
+     - 86.0 dB
+     - 92.9 dB
+     - 92.0 dB
+
+With the whole circuit, quad and OTA extracted (``signoff run
+signoff/mdiv.toml``): loop margin at 1.5 uA 59.2 degrees at fast_hot (70.1
+typical, 80.2 slow_cold), at 200 uA 82.4 degrees least; IOUT peak on the clamp
+bench 434 uA at fast_hot, down from 496 uA; follower margin 55.2 degrees least;
+supply current 1.152 mA, 25 uA more than before, 22.5 uA of it in the second
+stage and its reference PL. Trim settling (``make review``): 0.092 code at slow_cold,
+0.087 at slow_cold with 3.6 V and 0.060 at fast_hot. The load is drawn as 24
+fingers of 16 um, which keeps the tail row 174 um wide.
+
+The ota bench's operating point at 200 uA, slow_cold, on the extracted OTA then
+failed gmin and source stepping: Newton met a NaN in the self-heating of the
+bench's diodes, and ngspice's transient fallback kept D at 0 V on its 1 F
+capacitor, so the point read a gain from a state that is not a DC solution.
+A DC sweep from 100 uA converged at 195 and 205 uA and failed at 200 uA alone.
+The bench now gives every node 1 Tohm to ground (rshunt), which converges every
+point directly and moves the gain by under 0.01 dB.
+
+The Miller capacitor's bottom plate (Metal5, with its substrate capacitance)
+now sits on CZ rather than on TRIMA, the first stage's high-impedance node.
+The ota bench loads D with the drawn quad's twelve units of Nx = 4, not six of
+Nx = 8.
 
 Crossings
 ---------

@@ -5,7 +5,8 @@ The plan of cusp-mdiv was reviewed before design work by hand calculation from
 the kit's model cards. A second review of the plan added three cases (rows 13
 to 15). The review of the first landing on the schematic gave rows 16 to 27,
 and an independent review of the core's floorplan, given only the
-specification, the architecture and the floorplan, gave rows 28 to 32. Each row gives the failing case, its severity, the fix and the run that
+specification, the architecture and the floorplan, gave rows 28 to 32. Rows 33
+to 37 came up while the drawn OTA's rows were closed. Each row gives the failing case, its severity, the fix and the run that
 covers it. Figures are from the schematic at the typical corner unless a corner
 is named, after calibration, made by ``signoff sim signoff/mdiv.toml BENCH``
 with the bench named. From row 16 on, "extracted" marks a figure with the quad and the OTA drawn
@@ -60,10 +61,13 @@ such run is listed in ``signoff/pending``.
      - At fast_hot and 1.5 uA the node-D pole approached the crossover, phase
        margin about 43 degrees, and the current-dependent delay added HD2
      - risks the phase margin and THD limits
-     - Miller capacitor of about 1.95 pF with a 5.2 kohm rppd nulling resistor,
-       crossover near 3.8 MHz at 1.5 uA and 1.1 MHz at 200 uA
-     - loop bench, Iout = 1.5 uA at Iin3 17 and 200 uA: 60.8 degrees
-       (67.0 at slow_cold, 59.0 at fast_hot). THD bench at Iin3 17 and 200 uA: 0.76% (0.90% at slow_cold)
+     - Miller capacitor of about 1.95 pF with an rppd nulling resistor (first
+       5.2 kohm, now 60 squares, row 33),
+       crossover near 3.6 MHz at 1.5 uA and 1.1 MHz at 200 uA (typical)
+     - loop bench, Iout = 1.5 uA at Iin3 17 and 200 uA: 70.1 degrees
+       (80.2 at slow_cold, 59.2 at fast_hot), extracted, with the second
+       stage and nulling resistor of row 33. THD bench at Iin3 17 and
+       200 uA: 0.63% (0.77% at slow_cold), extracted
    * - 5
      - The MB mirror made a doublet near crossover
      - At (200, 17, 17) uA the mirror's lag let Iout reach D3 through a zero
@@ -71,7 +75,7 @@ such run is listed in ``signoff/pending``.
      - risks the high-current phase margin
      - The mirror at MB only biases follower B, whose loop takes the changes
        of Iout
-     - loop bench at Iout = 200 uA: 57.6 degrees least over the corners,
+     - loop bench at Iout = 200 uA: 82.4 degrees least over the corners,
        extracted. make review, output step at fast_hot: no overshoot, 1%
        settling in 595 ns
    * - 6
@@ -96,9 +100,9 @@ such run is listed in ``signoff/pending``.
      - risks the calibration accuracy limit
      - R_K of 164 kohm and an LSB of about 0.3 mV at typical, with the
        compensation of row 4
-     - cal bench: 0.53% at slow_cold, extracted. make review, settling after
-       a 16-code step: 0.131 code at slow_cold against 1/8 (listed in
-       signoff/pending), 0.125 at slow_cold with 3.6 V, 0.003 at fast_hot
+     - cal bench: 0.54% at slow_cold, extracted. make review, settling after
+       a 16-code step: 0.092 code at slow_cold against 1/8, 0.087 at
+       slow_cold with 3.6 V, 0.060 at fast_hot (row 34)
    * - 9
      - Mismatch outside the calibrated path
      - Eight untrimmed devices gave sigma of 1.5 to 1.9% against the 1.2%
@@ -106,7 +110,7 @@ such run is listed in ``signoff/pending``.
      - risks the unity-gain sigma limit
      - M0o itself is compared at K. The remaining copies are large devices in
        strong inversion
-     - mismatch bench, 30 samples: 0.58% after calibration, 7.04% before,
+     - mismatch bench, 30 samples: 0.59% after calibration, 7.76% before,
        extracted; copy ratios printed per sample (row 20)
    * - 10
      - Zero inputs
@@ -114,8 +118,8 @@ such run is listed in ``signoff/pending``.
      - minor for the limits, serious in a PFC controller
      - Current clamp and upper clamp of the M0 gate (row 21)
      - clamp bench, Iin3 = 0 then 17 uA and Iin1 through zero: row
-       output_clamp, 496 uA at fast_hot; recovery to 1% in 0.35 to 0.45 us
-       (schematic OTA)
+       output_clamp, 434 uA at fast_hot, extracted; recovery to 1% in 0.24
+       to 0.58 us, extracted
    * - 11
      - Clock absent or stopped
      - With no clock the inputs stayed on the reference and IOUT read about
@@ -129,7 +133,7 @@ such run is listed in ``signoff/pending``.
      - Steering three 50 uA copies to a dump made the supply about 1.23 mA
      - minor
      - Copies switched off after calibration
-     - supply bench: 1.068 mA
+     - supply bench: 1.152 mA, extracted
    * - 13
      - D2 and D3 above their Vce rating
      - With emitters at VSS, Vce equals the collector voltage, MA plus the
@@ -163,7 +167,7 @@ such run is listed in ``signoff/pending``.
      - At 5 uA and fast_hot the input node fell below the cascode's gate less its Vgs, the input cascode went into triode, and the copy read +1.05% (NMOS) and +0.66% (PMOS): 3.53% at (5, 5.1, 17) uA
      - risks the gain limit once extracted
      - The input devices are plain diodes, and each copy's cascode gate comes from a one-tenth replica of its channel, so each copy sits at its diode's Vds from 5 to 200 uA
-     - gain bench, own row mirror_vds_match (at most 40 mV): 20.4 mV and 1.05% at fast_hot, extracted; gain_error_2pct met at every corner (see the README)
+     - gain bench, own row mirror_vds_match (at most 40 mV): 30.3 mV at slow_cold, 20.4 mV at fast_hot, extracted; gain error 0.67 to 0.97%, gain_error_2pct met at every corner
    * - 17
      - Gain grid skips Iin3 below 17 uA
      - Legal inputs include Iin3 = 5 uA (ratio 1.0) and 10 uA (ratios 0.5 to 1.0)
@@ -175,13 +179,13 @@ such run is listed in ``signoff/pending``.
      - Untrimmed sigma 10.8%, sample 23 needed code 60 of 63
      - trim headroom, yield
      - Each diode is twelve units of Nx = 4; the OTA's first-stage load is 8u/8u
-     - mismatch bench, 30 samples: untrimmed sigma 5.38%, final codes 24 to 39, own row trim_headroom (at least 4 codes): 24
+     - mismatch bench, 30 samples: untrimmed sigma 7.76%, extracted; own row trim_headroom (at least 4 codes): 15
    * - 19
      - LSB and span set without the mismatch run
      - 0.36 mV a step is 1.8% of gain at −40 C
      - cal accuracy against trim headroom
      - The largest untrimmed offset is about 2.5 mV, so the 8 mV floor sets the span; the unit is 1/300 of a tail unit
-     - trim bench: 8.85 mV at slow_cold, 8.71 mV at the sf crossing; cal bench: 0.38%, 0.57% (slow_cold), 0.10% (fast_hot)
+     - trim bench: 8.85 mV at slow_cold, extracted; cal bench: 0.34%, 0.54% (slow_cold), 0.04% (fast_hot), extracted; the crossings in the design notes
    * - 20
      - Uncalibrated copies smaller than planned
      - The three IREF copies and the K sink were 160 um²
@@ -192,8 +196,8 @@ such run is listed in ``signoff/pending``.
      - IOUT spike at power-up
      - IOUT peaked at 0.94 mA during the ramp with CAL_EN low
      - a PFC start-up pulse
-     - Pull-down of the second stage limited near 80 uA, current clamp at a 1/29 replica with gain 10, upper clamp from a full-size replica at 30 nA
-     - clamp bench, own row output_clamp (at most 500 uA): 482, 470, 486 uA, schematic OTA
+     - Pull-down of the second stage limited at twice its current (now near 120 uA), current clamp at a 1/29 replica with gain 10, upper clamp from a full-size replica at 30 nA
+     - clamp bench, own row output_clamp (at most 500 uA): 413, 419, 434 uA (typical, slow_cold, fast_hot), extracted
    * - 22
      - Benches name the kit by an absolute path; the static benches repeat the top's wiring
      - harness.sp, core.sp and the corner headers named /opt/pdk
@@ -217,7 +221,7 @@ such run is listed in ``signoff/pending``.
      - Hand estimate of about 20 degrees for follower B at (5, 60, 200) uA
      - risks oscillation
      - A 30 um MIM from each follower's gate to its source, and 30 um MIMs from the collector nodes to ground
-     - follower bench, locked row follower_phase_margin: 68 degrees at typical on the schematic, 51 degrees at the least crossing, extracted
+     - follower bench, locked row follower_phase_margin: 55.2 to 56.7 degrees over the corners, extracted; the crossings in the design notes
    * - 26
      - Extraction cannot see the quad's leg resistance or the heat from M0
      - A 1.1 ohm leg gives 0.73% at slow_cold
@@ -260,3 +264,46 @@ such run is listed in ``signoff/pending``.
      - minor
      - VSS bands beside the outer rows
      - extraction: 311 fF on C and on D
+   * - 33
+     - Second-stage load out of saturation at the top of the output swing
+     - ota bench, fast_hot, Iout = 1.5 uA: 65.3 dB against 80 dB. OUT sat
+       0.33 V below VDDA and the 2u/2u load units on PB (Vdsat 0.35 V) were in
+       triode, 19 uS together
+     - blocks the OTA gain limit
+     - The load has its own reference PL at one eighth of the tail unit's
+       current density (Vdsat 0.19 V). The second stage runs at 60 uA with xn2
+       (24u/4u) at the first-stage load's density, and rz is 60 squares: the
+       load change alone left 45.7 degrees of loop margin at 1.5 uA (three
+       attempts in the design notes)
+     - ota bench (mdiv_core): 86.0 dB at fast_hot, 93.0 dB typical, extracted;
+       loop bench: 59.2 degrees at fast_hot, extracted
+   * - 34
+     - Trim settling above 1/8 code at the decision
+     - make review, 16-code step at 50 uA: 0.131 code at slow_cold 480 ns
+       after the step
+     - a wrong bit costs up to one LSB of calibration accuracy
+     - The fix of row 33; rz chosen against this run (50 to 70 squares gave
+       0.03 to 0.11 code)
+     - make review: 0.092 code at slow_cold, 0.087 at slow_cold with 3.6 V,
+       0.060 at fast_hot, extracted
+   * - 35
+     - The ota bench read a gain from a state that is not a DC solution
+     - 200 uA, slow_cold, extracted: Newton met a NaN in the bench diodes'
+       self-heating and the transient fallback held D at 0 V on its 1 F
+       capacitor
+     - a figure without meaning
+     - 1 Tohm from every node to ground (rshunt) in the ota bench
+     - ota bench: every point converges without the fallback; the gain moves
+       by under 0.01 dB
+   * - 36
+     - Miller capacitor's bottom plate on the first stage's output
+     - xcc had its Metal5 plate, with its substrate capacitance, on TRIMA
+     - minor
+     - Terminals swapped: bottom plate on CZ
+     - signoff lvs of mdiv_core
+   * - 37
+     - The ota bench's diodes were not the drawn quad's
+     - D was loaded by six Nx = 8 instances against the drawn twelve of Nx = 4
+     - minor
+     - Twelve Nx = 4 units for D4 and for the matched diode at C
+     - ota bench

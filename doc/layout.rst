@@ -140,9 +140,9 @@ for C and D at the end nearest the quad and the output group at the far end:
        common centroid with dummies; tail units and the tail reference in one
        row; the trim DAC's load nodes TRIMA and TRIMB leave from this zone
    * - second stage
-     - xn2 with its limiter xn2l, the sixteen load units, the Miller capacitor
-       (36 um MIM), the 80 um rppd nulling resistor, the PB decoupling MIM and
-       the two clamps
+     - xn2 with its limiter xn2l, the load xp2 with its reference xpl and its
+       sink xsl, the Miller capacitor (36 um MIM), the 60 um rppd nulling
+       resistor, the PB decoupling MIM and the two clamps
    * - output
      - M0, M0s, M0o and their cascodes, the upper-clamp replica xur, the IOUT
        and K steering switches and the MB sink
@@ -178,14 +178,15 @@ from the port edge. The port edge is the cell's bottom edge and faces the quad.
        xnl1, xnl2, with a dummy at each end
      - substrate
    * - tail
-     - four tail units, xpb, four tail units, then xp2a to xp2p as one 32u/2u
-       device of 16 fingers, xcp, xcz and xco
+     - four tail units, xpb, four tail units, then the load's reference xpl
+       (16u/2u) beside the load xp2 (384u/2u, 24 fingers of 16 um), xcp, xcz
+       and xco
      - VDDA well
    * - second stage
      - xn2 and xn2l
      - substrate
    * - clamp
-     - xcs, xcy, xcm and the rppd xrz laid along the row
+     - xsl, xcs, xcy, xcm and the rppd xrz laid along the row
      - substrate
    * - capacitors
      - xcpb (20 um) and xcc (36 um)
@@ -211,11 +212,11 @@ Nets whose spines do not overlap in height share a lane of the channel.
 Every port is the bottom end of its spine, labelled on Metal4 at the port
 edge. C and D run on neighbouring spines of equal width.
 
-The dummies have every terminal on their bulk, so LVS drops them. The sixteen
-second-stage load units and xnf1 to xnf4 are drawn as one device each, which
-LVS matches after merging the schematic's parallel units. The Miller
-capacitor's bottom plate (Metal5) is on TRIMA and its top plate on CZ, in the
-schematic's terminal order.
+The dummies have every terminal on their bulk, so LVS drops them. xnf1 to
+xnf4 are drawn as one device, which LVS matches after merging the schematic's
+parallel units. The Miller capacitor's bottom plate (Metal5) is on CZ and its
+top plate on TRIMA, so the plate's substrate capacitance stays off the first
+stage's high-impedance node.
 
 .. list-table:: Drawn OTA
    :header-rows: 1
@@ -223,8 +224,8 @@ schematic's terminal order.
    * - Item
      - Value
    * - size
-     - 147.1 um by 274.5 um
+     - 173.9 um by 286.8 um
    * - area (sign-off figure mdiv_ota.area_um2)
-     - 40,383 um²
+     - 49,891 um²
    * - output group to the port edge
-     - 157 um
+     - 169 um

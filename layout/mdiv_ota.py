@@ -8,7 +8,7 @@ PORTS = ["VDDA", "VSS", "C", "D", "MB", "IOUT", "K", "PB", "NB", "VCP", "CALH", 
          "TRIMA", "TRIMB", "OUT", "G"]
 
 # spines on metal4 in a channel along the left edge, ports at the bottom edge next to the quad
-SPINE_ORDER = ["VSS", "VDDA", "TS", "C", "D", "TRIMA", "TRIMB", "PB", "NB", "OUT", "G", "VCP",
+SPINE_ORDER = ["VSS", "VDDA", "TS", "C", "D", "TRIMA", "TRIMB", "PB", "PL", "NB", "OUT", "G", "VCP",
                "CZ", "CY", "CZ2", "U1", "U2", "MB", "IOUT", "K", "CALH", "CALHB", "GIO", "GKO",
                "S0", "SS", "SO", "SM", "SN2"]
 POWER = {"VSS", "VDDA"}
@@ -62,22 +62,24 @@ LOAD = [nmos("4u", "8u", 1, "VSS", "VSS", "VSS"),
         nmos("4u", "8u", 1, "TRIMA", "TRIMB", "VSS"),
         nmos("4u", "8u", 1, "VSS", "VSS", "VSS")]
 
-# tail units around their reference, the sixteen second-stage load units as one device
+# tail units around their reference, then the second-stage load beside its own reference
 TAIL = ([pmos("2u", "2u", 1, "TS", "PB", "VDDA")] * 4 + [pmos("2u", "2u", 1, "PB", "PB", "VDDA")]
         + [pmos("2u", "2u", 1, "TS", "PB", "VDDA")] * 4
-        + [pmos("32u", "2u", 16, "OUT", "PB", "VDDA"),
+        + [pmos("16u", "2u", 1, "PL", "PL", "VDDA"),
+           pmos("384u", "2u", 24, "OUT", "PL", "VDDA"),
            pmos("7u", "1u", 1, "CY", "OUT", "VDDA"),
            pmos("4u", "1u", 1, "CZ2", "CZ2", "VDDA"),
            pmos("4u", "1u", 1, "OUT", "CZ2", "VDDA")])
 
 # the limiter is drawn with its source on sn2, so that sn2 stays below the row
-SECOND = [nmos("32u", "8u", 8, "OUT", "TRIMA", "SN2"),
-          nmos("32u", "2u", 8, "VSS", "NB", "SN2")]
-CLAMP = [nmos("4u", "2u", 1, "CY", "NB", "VSS"),
+SECOND = [nmos("24u", "4u", 6, "OUT", "TRIMA", "SN2"),
+          nmos("48u", "2u", 12, "VSS", "NB", "SN2")]
+CLAMP = [nmos("1u", "2u", 1, "PL", "NB", "VSS"),
+         nmos("4u", "2u", 1, "CY", "NB", "VSS"),
          nmos("2u", "2u", 1, "CY", "CY", "VSS"),
          nmos("20u", "2u", 2, "CZ2", "CY", "VSS"),
-         rppd("1u", "80u", "OUT", "CZ")]
-CAPS = [cmim("20u", "20u", "PB", "VDDA"), cmim("36u", "36u", "CZ", "TRIMA")]
+         rppd("1u", "60u", "OUT", "CZ")]
+CAPS = [cmim("20u", "20u", "PB", "VDDA"), cmim("36u", "36u", "TRIMA", "CZ")]
 
 # output group: m0 between its copies, the upper-clamp replica at the far end
 OUTPUT = [pmos("180u", "1u", 9, "SS", "G", "VDDA"),

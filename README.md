@@ -40,26 +40,26 @@ alone), with the bench named in the last column; `signoff sim CONFIG BENCH
 | Figure | Value | Limit | Corner | Calibration | Bench |
 |---|---|---|---|---|---|
 | largest gain error at four multiply and divide points | 0.37% | 4% | typical | after | function |
-| same, worst corner | 0.62% | 4% | slow_cold | after | function |
-| largest gain error, Iin1 5 to 200 uA, Iin2/Iin3 0.3 to 1.0, Iin3 5 to 200 uA | 0.73% to 0.96% | 4% (2% stretch) | all three, worst slow_cold | after | gain |
-| same at Iin1 = 1 uA (stretch) | 2.11% to 3.17% | 4% | all three, worst fast_hot | after | gain |
-| unity-gain error, sigma of 30 mismatch samples | 0.58% | 1.2% | typical | after | mismatch |
-| same | 7.04% | reported | typical | before (mid code) | mismatch |
-| least follower current at (200, 17, 17) uA, 30 samples | 12.1 uA | 5 uA | typical | after | mismatch |
+| same, worst corner | 0.63% | 4% | slow_cold | after | function |
+| largest gain error, Iin1 5 to 200 uA, Iin2/Iin3 0.3 to 1.0, Iin3 5 to 200 uA | 0.67% to 0.97% | 4% (2% stretch) | all three, worst slow_cold | after | gain |
+| same at Iin1 = 1 uA (stretch) | 2.10% to 2.68% | 4% | all three, worst fast_hot | after | gain |
+| unity-gain error, sigma of 30 mismatch samples | 0.59% | 1.2% | typical | after | mismatch |
+| same | 7.76% | reported | typical | before (mid code) | mismatch |
+| least follower current at (200, 17, 17) uA, 30 samples | 11.8 uA | 5 uA | typical | after | mismatch |
 | least distance of the final code from 0 and 63, 30 samples | 15 codes | 4 codes | typical | after | mismatch |
-| THD, 100 kHz, Iin1 10 to 200 uA, Iin2/Iin3 = 0.45 | 0.50% to 0.77% | 2% | all three | after | thd |
-| OTA loop phase margin at Iout = 1.5 uA | 57.0° to 63.2° | 45° | all three | mid code | loop |
-| OTA loop phase margin at Iout = 200 uA | 57.6° to 89.9° | 45° | all three | mid code | loop |
-| follower loop phase margin, least point | 51.4° to 56.5° | 45° | all three | mid code | follower |
-| Iout against Iref 12 us after reset release | 0.07% to 0.53% | 1% | all three | after | cal |
-| supply current, inputs at 100 uA | 1.127 mA | 1.3 mA | typical | after | supply |
-| trim span, smaller end, input-referred | 8.85 mV to 9.33 mV | 8 mV | all three | none | trim |
+| THD, 100 kHz, Iin1 10 to 200 uA, Iin2/Iin3 = 0.45 | 0.52% to 0.77% | 2% | all three | after | thd |
+| OTA loop phase margin at Iout = 1.5 uA | 59.2° to 80.2° | 45° | all three | mid code | loop |
+| OTA loop phase margin at Iout = 200 uA | 82.4° to 90.0° | 45° | all three | mid code | loop |
+| follower loop phase margin, least point | 55.2° to 56.7° | 45° | all three | mid code | follower |
+| Iout against Iref 12 us after reset release | 0.04% to 0.54% | 1% | all three | after | cal |
+| supply current, inputs at 100 uA | 1.152 mA | 1.3 mA | typical | after | supply |
+| trim span, smaller end, input-referred | 8.85 mV to 9.32 mV | 8 mV | all three | none | trim |
 | largest Vce of D2 and D3 | 0.91 V | 1.6 V | slow_cold | after | gain |
 | largest Vds difference, input device against its copy | 30.3 mV | 40 mV | slow_cold | after | gain |
-| largest IOUT over the supply ramp and with Iin3 = 0 | 496 uA | 500 uA | fast_hot | mid code | clamp |
+| largest IOUT over the supply ramp and with Iin3 = 0 | 434 uA | 500 uA | fast_hot | mid code | clamp |
 | comparator, wrong decisions on 50 nA at K | 0 | 0 | all three | none | cmp |
 | quad alone, log-domain error at (5, 60, 200) and (200, 5.1, 17) uA | 0.18% to 0.59% | 0.9% | all three | none | quad (mdiv_core) |
-| OTA alone, open-loop gain, least of Iout = 1.5, 50, 200 uA | 65.3 dB to 93.2 dB | 80 dB | all three, fast_hot misses | none | ota (mdiv_core) |
+| OTA alone, open-loop gain, least of Iout = 1.5, 50, 200 uA | 86.0 dB to 93.0 dB | 80 dB | all three, worst fast_hot | none | ota (mdiv_core) |
 | unknown outputs after reset | 0 | 0 | RTL | none | logic |
 
 The transfer curves and the
@@ -68,7 +68,7 @@ error after calibration at typical come from the gain bench and are drawn by
 
 ![transfer](doc/transfer.png)
 
-The drawn quad (98 um by 134 um) and OTA (147 um by 275 um), from `make pictures`:
+The drawn quad (98 um by 134 um) and OTA (174 um by 287 um), from `make pictures`:
 
 ![quad](doc/mdiv_quad.png) ![ota](doc/mdiv_ota.png)
 

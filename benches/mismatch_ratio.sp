@@ -2,7 +2,7 @@
 * iin2 = 5.1 ua, iin3 = 17 ua with the found code held
 .include $ROOT/benches/harness.sp
 * gmin of 10 pS, as on the mismatch bench
-.option method=gear reltol=1e-4 itl4=50 rshunt=1e10 gmin=1e-11
+.option method=gear reltol=1e-4 itl4=50 rshunt=1e10 gmin=1e-11 abstol=1e-11
 
 vrst rst_s 0 pwl(0 0 3u 0 3.005u {vddl})
 vcal cal_s 0 pwl(0 0 1u {vddl})

@@ -13,8 +13,8 @@ ii3 0 n3 50u
 .control
 set num_threads=1
 save vmo#branch vmr#branch done vddl
-* at most 10 ns a step: longer steps stalled at clock edges on the quad transistors
-tran 20n 16.1u 0 10n
+* at most 5 ns a step: with 10 ns, mismatch samples still stopped at clock edges on the extracted quad
+tran 20n 16.1u 0 5n
 meas tran done_level find v(done) at=16u
 meas tran vl find v(vddl) at=16u
 let done = done_level gt 0.5*vl

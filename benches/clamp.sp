@@ -16,8 +16,8 @@ ii3 0 n3 pwl(0 100u 6u 100u 6.1u 0 14u 0 14.1u 17u)
 .control
 set num_threads=1
 save vmo#branch vdda#branch
-* at most 10 ns a step: longer steps stalled at clock edges on the quad transistors
-tran 20n 40u 0 10n
+* at most 5 ns a step: with 10 ns, mismatch samples still stopped at clock edges on the extracted quad
+tran 20n 40u 0 5n
 let iout = 1e6*i(vmo)
 
 meas tran ramp_peak max iout from=0 to=6u

@@ -15,8 +15,8 @@ ii3 0 n3 pwl(0 100u 16u 100u 16.1u 100u 24u 100u 24.1u 100u 32u 100u 32.1u 200u)
 .control
 set num_threads=1
 save vm1#branch vm2#branch vm3#branch vmo#branch done vddl t0 t1 t2 t3 t4 t5
-* at most 10 ns a step: longer steps stalled at clock edges on the quad transistors
-tran 20n 40u 0 10n
+* at most 5 ns a step: with 10 ns, mismatch samples still stopped at clock edges on the extracted quad
+tran 20n 40u 0 5n
 meas tran vl find v(vddl) at=15u
 meas tran b0 find v(t0) at=15u
 meas tran b1 find v(t1) at=15u

@@ -13,8 +13,8 @@ ii3 0 n3 50u
 .control
 set num_threads=1
 save done vddl t0 t1 t2 t3 t4 t5
-* at most 10 ns a step: longer steps stalled at clock edges on the quad transistors
-tran 20n 15u 0 10n
+* at most 5 ns a step: with 10 ns, mismatch samples still stopped at clock edges on the extracted quad
+tran 20n 15u 0 5n
 meas tran vl find v(vddl) at=15u
 meas tran b0 find v(t0) at=15u
 meas tran b1 find v(t1) at=15u

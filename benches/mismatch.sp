@@ -15,8 +15,8 @@ ii3 0 n3 pwl(0 100u 20.2u 100u 20.7u 17u)
 .control
 set num_threads=1
 save vm1#branch vm2#branch vm3#branch vmo#branch vmr#branch done vddl t0 t1 t2 t3 t4 t5 @n.xdut.xanalog.xmirror.xqr1.nsg13_hv_pmos[ids] @n.xdut.xanalog.xmirror.xqr2.nsg13_hv_pmos[ids] @n.xdut.xanalog.xmirror.xqr3.nsg13_hv_pmos[ids] @n.xdut.xanalog.xmirror.xmk.nsg13_hv_nmos[ids] v.xdut.xanalog.vfa#branch v.xdut.xanalog.vfb#branch
-* at most 10 ns a step: longer steps stalled at clock edges on the quad transistors
-tran 20n 26u 0 10n
+* at most 5 ns a step: with 10 ns, mismatch samples still stopped at clock edges on the extracted quad
+tran 20n 26u 0 5n
 let err = 100*(i(vmo)*i(vm3)/(i(vm1)*i(vm2)) - 1)
 meas tran ugain_err_raw_pct avg err from=7u to=8u
 meas tran ugain_err_cal_pct avg err from=19.5u to=20u

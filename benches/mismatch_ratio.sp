@@ -13,8 +13,8 @@ ii3 0 n3 pwl(0 100u 13.2u 100u 13.7u 17u)
 .control
 set num_threads=1
 save vm1#branch vm2#branch vm3#branch vmo#branch
-* at most 10 ns a step: longer steps stalled at clock edges on the quad transistors
-tran 20n 20u 0 10n
+* at most 5 ns a step: with 10 ns, mismatch samples still stopped at clock edges on the extracted quad
+tran 20n 20u 0 5n
 let err = 100*(i(vmo)*i(vm3)/(i(vm1)*i(vm2)) - 1)
 meas tran ugain_err_cal_pct avg err from=12.5u to=13u
 meas tran ratio_err_cal_pct avg err from=19u to=20u

@@ -13,8 +13,8 @@ ii3 0 n3 100u
 .control
 set num_threads=1
 save vdda#branch vddl#branch done
-* at most 10 ns a step: longer steps stalled at clock edges on the quad transistors
-tran 20n 20u 0 10n
+* at most 5 ns a step: with 10 ns, mismatch samples still stopped at clock edges on the extracted quad
+tran 20n 20u 0 5n
 meas tran ia avg i(vdda) from=15u to=20u
 meas tran il avg i(vddl) from=15u to=20u
 let idd = -1e3*(ia+il)

@@ -15,8 +15,8 @@ ii3 0 n3 pwl(0 17u 44u 17u 44.1u 200u)
 set num_threads=1
 save vmo#branch vm1#branch
 stop when time = 44u
-* at most 10 ns a step: longer steps stalled at clock edges on the quad transistors
-tran 20n 74u 0 10n
+* at most 5 ns a step: with 10 ns, mismatch samples still stopped at clock edges on the extracted quad
+tran 20n 74u 0 5n
 fourier 100k vmo#branch
 resume
 fourier 100k vmo#branch

@@ -186,7 +186,8 @@ let that run through, but then the THD bench stopped at the same edge at
 typical, so the failure depended on the step history and not on the corner.
 Runs to 3.6 us with the step held to at most 10 ns passed at both corners,
 while the same runs with the default limit of 20 ns failed. Every
-whole-circuit transient now limits its step to 10 ns, with the default gmin.
+whole-circuit transient then limited its step to 10 ns, with the default gmin
+(5 ns since, see "Mismatch sample stalled on the extracted quad").
 
 D2 and D3 above their Vce rating
 --------------------------------
@@ -276,6 +277,45 @@ with a 1e-20 s step on a D1 unit. A step limit of 5 ns or a gmin of 10 pS each
 let it run through to the same result (ugain_err_cal_pct −0.021% both ways).
 The mismatch benches now use gmin = 1e-11, which costs no run time, while the
 other whole-circuit benches keep the default.
+
+With the 60 uA second stage the stalls came back, each at a rising clock edge
+during calibration, about 1.5 ns into the edge, always naming the first D1 unit,
+and each with ngspice's message that the self-heating temperature limiter
+received a NaN. The cause inside the solver was not found. Runs that stopped,
+and the settings that let each through:
+
+.. list-table:: Clock-edge stalls and the settings tried (extracted quad and OTA)
+   :header-rows: 1
+
+   * - Run
+     - Stopped with
+     - Ran through with
+     - Still stopped with
+   * - thd, slow_cold
+     - 10 ns, default gmin
+     - gmin 10 pS; abstol 10 pA; 5 ns; gmin and abstol
+     - trtol 1
+   * - cal with the ksink_ratio fault, slow_cold
+     - 10 ns, default gmin
+     - gmin 10 pS; gmin and abstol
+     -
+   * - cal, ss_bcs crossing
+     - 10 ns, gmin 10 pS
+     - abstol 10 pA added; gmin 0.1 nS; 5 ns
+     - chgtol and trtol changed
+   * - mismatch sample 6, typical
+     - 10 ns, gmin and abstol
+     - 5 ns; trapezoidal integration
+     - gmin 0.1 nS; maxord 2
+   * - ratio-39 mismatch sample 10, typical
+     - 10 ns, gmin and abstol
+     - 5 ns; gmin 0.1 nS; trapezoidal integration
+     - maxord 2
+
+The 5 ns limit is the only setting that let through every run it was tried on
+(all of these but the faulted cal). Every
+whole-circuit transient now runs with a step of at most 5 ns, gmin of 10 pS and
+abstol of 10 pA; a 5 ns step costs about twice the run time of 10 ns.
 
 OTA offset held by the first-stage load
 ---------------------------------------

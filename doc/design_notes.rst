@@ -536,10 +536,15 @@ Crossings
 
 Each block's shortest bench was run once at the crossings that the
 specification's ranges allow (``make crossings``, which uses the corners of
-``benches/extra.toml``), with the quad and the OTA extracted and the other blocks
-as schematics. Every row of these benches holds at every crossing. The follower
-and OTA loops keep less than their designed margin (60 and 55 degrees) at some
-crossings, as they do at fast_hot on the extracted core.
+``benches/extra.toml``), with the quad and the OTA extracted, the 60 uA second
+stage, and the other blocks as schematics. Every row of these benches holds at
+every crossing. The follower loop keeps less than its designed 60 degrees at
+every crossing but ff_wcs (52.1 degrees least, at ss_bcs), as it does at the
+three corners. At ss_bcs the cal bench, with the 5 ns step, gmin and abstol
+of the sign-off benches, stopped at the 6.0 us clock edge with the clock-edge
+stall described above. The same deck ran through with a 10 ns step (with gmin
+and abstol) and with a 5 ns step and gmin alone, both giving 0.54%; that figure
+stands in the table, from those runs.
 
 .. list-table:: Crossing runs (extracted quad and OTA, after calibration for cal)
    :header-rows: 1
@@ -552,38 +557,38 @@ crossings, as they do at fast_hot on the extracted core.
      - cal done, iout_err
    * - slow_cold at 3.6 V
      - 8.89
-     - 62.7 / 89.9
-     - 51.1
+     - 80.2 / 90.0
+     - 55.1
      - 0
-     - 1, 0.58%
+     - 1, 0.60%
    * - fast_hot at 3.0 V
-     - 9.28
-     - 56.4 / 58.2
-     - 56.7
+     - 9.27
+     - 59.0 / 82.4
+     - 56.8
      - 0
      - 1, 0.02%
    * - ss, bcs passives, 3.0 V, −40 C
      - 8.85
-     - 52.4 / 83.7
-     - 51.1
+     - 67.9 / 85.7
+     - 52.1
      - 0
-     - 1, 0.53%
+     - 1, 0.54% (see above)
    * - ff, wcs passives, 3.6 V, 125 C
-     - 9.33
-     - 69.1 / 57.8
-     - 58.7
+     - 9.32
+     - 70.1 / 86.9
+     - 59.8
      - 0
-     - 1, 0.10%
+     - 1, 0.07%
    * - sf, typical passives
      - 8.71
-     - 56.3 / 84.5
-     - 53.0
+     - 69.4 / 86.4
+     - 55.8
      - 0
      - 1, 0.32%
    * - fs, typical passives
      - 9.00
-     - 58.5 / 85.4
-     - 53.9
+     - 70.7 / 87.0
+     - 55.7
      - 0
      - 1, 0.36%
 
@@ -604,18 +609,21 @@ mismatch bench.
    * - trim settling, code 100000 to 110000 and to 010000, Iout read 480 ns
        after the step, error in codes of the final step
      - slow_cold
-     - 0.131 code, above the 1/8 code that the plan asks
+     - 0.092 code (0.131 before the second stage of "Second stage out of
+       saturation at fast_hot")
    * - same
      - fast_hot
-     - 0.003 code
+     - 0.060 code
    * - same
      - slow_cold at 3.6 V
-     - 0.125 code
+     - 0.087 code
    * - output step, Iin1 150 to 200 uA and back at Iin2 = Iin3 = 17 uA
      - fast_hot
-     - no overshoot (under 0.01%), 1% settling in 595 ns up and 490 ns down
+     - overshoot under 0.03%, 1% settling in 585 ns up and 488 ns down
    * - 30 mismatch samples, calibrated at the reference, then held at
        (200, 5.1, 17) uA
      - typical
-     - gain error −2.29% to +2.54%, sigma 1.20% (0.58% at 100 uA in the same
-       samples), within the 4% limit in every sample
+     - 29 of 30 samples: gain error −2.42% to +2.55%, sigma 1.23% (0.56% at
+       100 uA in the same samples), within the 4% limit in each. Sample 13
+       stopped at the 3.5 us clock edge, still in reset, with the clock-edge
+       stall (5 ns step, gmin and abstol); it has no figure

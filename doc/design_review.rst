@@ -33,9 +33,10 @@ such run is listed in ``signoff/pending``.
        carries its own input, and the rough sinks at MA and MB only set the
        follower current
      - gain bench at (200, 5.1, 17) and (200, 17, 17) uA among its points:
-       0.96% worst point over the corners, extracted. make review, 30 mismatch
-       samples at (200, 5.1, 17) uA after calibration: −2.29% to +2.54%,
-       sigma 1.20%
+       0.97% worst point over the corners, extracted. make review, mismatch
+       samples at (200, 5.1, 17) uA after calibration: −2.42% to +2.55%,
+       sigma 1.23% (29 of 30 samples; one stopped at a clock edge, see the
+       design notes)
    * - 2
      - No headroom for the sinks at MA and MB
      - At fast_hot V(MA) is about 0.46 V with 200 uA in the sink, and a
@@ -76,8 +77,8 @@ such run is listed in ``signoff/pending``.
      - The mirror at MB only biases follower B, whose loop takes the changes
        of Iout
      - loop bench at Iout = 200 uA: 82.4 degrees least over the corners,
-       extracted. make review, output step at fast_hot: no overshoot, 1%
-       settling in 595 ns
+       extracted. make review, output step at fast_hot: overshoot under
+       0.03%, 1% settling in 585 ns
    * - 6
      - Centring cell of the wrong polarity
      - A cell on during the decisions and off after leaves +½ to +1½ LSB
@@ -191,7 +192,7 @@ such run is listed in ``signoff/pending``.
      - The three IREF copies and the K sink were 160 um²
      - margin
      - 360 um² each (60u/6u), one matched group
-     - mismatch bench: calibrated sigma 0.70%; copy ratios printed per sample, sigma 0.31 to 0.33%
+     - mismatch bench: calibrated sigma 0.59%, extracted; copy ratios printed per sample, sigma 0.31 to 0.33%
    * - 21
      - IOUT spike at power-up
      - IOUT peaked at 0.94 mA during the ramp with CAL_EN low
@@ -227,7 +228,7 @@ such run is listed in ``signoff/pending``.
      - A 1.1 ohm leg gives 0.73% at slow_cold
      - the layout's gain errors go unjudged
      - Leg resistance and temperature rise estimated from the drawn geometry
-     - make legs: largest change of the gain error 0.086% (typical), 0.113% (slow_cold), 0.062% (fast_hot), each at (200, 5.1, 17) uA; the first two were run with the earlier 1 mW heat estimate, fast_hot with 2 mW
+     - make legs: largest change of the gain error 0.084% (typical), 0.110% (slow_cold), 0.062% (fast_hot), each at (200, 5.1, 17) uA, with 2 mW of heat and the 60 uA second stage
    * - 27
      - The model can land one code from the transistors
      - One LSB is 1.1 to 1.8% of gain

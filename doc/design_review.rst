@@ -6,7 +6,7 @@ the kit's model cards. A second review of the plan added three cases (rows 13
 to 15). The review of the first landing on the schematic gave rows 16 to 27,
 and an independent review of the core's floorplan, given only the
 specification, the architecture and the floorplan, gave rows 28 to 32. Rows 33
-to 37 came up while the drawn OTA's rows were closed. Each row gives the failing case, its severity, the fix and the run that
+to 38 came up while the drawn OTA's rows were closed. Each row gives the failing case, its severity, the fix and the run that
 covers it. Figures are from the schematic at the typical corner unless a corner
 is named, after calibration, made by ``signoff sim signoff/mdiv.toml BENCH``
 with the bench named. From row 16 on, "extracted" marks a figure with the quad and the OTA drawn
@@ -308,3 +308,15 @@ such run is listed in ``signoff/pending``.
      - minor
      - Twelve Nx = 4 units for D4 and for the matched diode at C
      - ota bench
+   * - 38
+     - Whole-circuit transients stop at clock edges on the extracted quad
+     - A 1e-20 s step on a quad unit about 1.5 ns into a clock edge, with a
+       NaN in the self-heating temperature limiter: thd at slow_cold, the
+       ksink_ratio fault's cal, mismatch sample 6, a ratio-39 sample and the
+       cal bench at the ss_bcs crossing, each with some step and tolerance
+       settings and not with others
+     - a run without a figure; in CI a failed check, never a pass
+     - Partly mended: every whole-circuit transient at most 5 ns a step, gmin
+       10 pS, abstol 10 pA. The cause in the solver is not found
+     - signoff run of mdiv.toml: every run through. Outside CI the ss_bcs cal
+       deck and one ratio-39 sample of 30 still stop (design notes)

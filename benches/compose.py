@@ -6,6 +6,8 @@ import re
 import sys
 
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
+# ngspice lowercases the netlist, quoted d_cosim arguments too, so a path with capitals fails
+COSIM = re.compile(r'(sim_args=\[")([^"]+)("\])')
 
 
 def inline(path, root, seen, swap=None):
@@ -25,9 +27,27 @@ def inline(path, root, seen, swap=None):
     return lines
 
 
+def link_cosim(line, folder):
+    """points a d_cosim argument at a lowercase link beside the deck, which ngspice runs from"""
+    match = COSIM.search(line)
+    if not match:
+        return line
+    target = match.group(2)
+    if not os.path.isfile(target):
+        raise FileNotFoundError(f"d_cosim file {target} is missing")
+    name = os.path.basename(target).lower()
+    link = os.path.join(folder, name)
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(os.path.abspath(target), link)
+    return line[:match.start(2)] + "./" + name + line[match.end(2):]
+
+
 def main(deck, output, *swaps):
     root = os.getcwd()
     body = inline(deck, root, set(), dict(swap.split("=", 1) for swap in swaps))
+    folder = os.path.dirname(os.path.abspath(output))
+    body = [link_cosim(line, folder) for line in body]
     with open(os.environ["SIGNOFF_HEADER"]) as header:
         head = header.read()
     with open(output, "w") as out:

@@ -165,6 +165,15 @@ of its held-code run. A pattern that did not match left the mid code in place
 without a message. The script now checks that the substituted line is present
 and stops otherwise.
 
+A clean clone in a folder whose name held capital letters failed all three gain
+runs: ngspice lowercases the netlist, the quoted d_cosim argument too, so the
+calibration run could not open the logic's compiled file, the code stayed at
+zero and the bench stopped (it refuses an unfinished calibration). The sign-off
+tool links the file into each run folder under a name of its own for the plain
+decks. ``benches/compose.py`` now does the same for the command bench: it
+links the file beside the composed deck under a lowercase name and refers to
+the link, and fails when the file is missing.
+
 Floating nodes at 3.0 V
 -----------------------
 

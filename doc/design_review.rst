@@ -6,7 +6,7 @@ the kit's model cards. A second review of the plan added three cases (rows 13
 to 15). The review of the first landing on the schematic gave rows 16 to 27,
 and an independent review of the core's floorplan, given only the
 specification, the architecture and the floorplan, gave rows 28 to 32. Rows 33
-to 38 came up while the drawn OTA's rows were closed. Each row gives the failing case, its severity, the fix and the run that
+to 39 came up while the drawn OTA's rows were closed. Each row gives the failing case, its severity, the fix and the run that
 covers it. Figures are from the schematic at the typical corner unless a corner
 is named, after calibration, made by ``signoff sim signoff/mdiv.toml BENCH``
 with the bench named. From row 16 on, "extracted" marks a figure with the quad and the OTA drawn
@@ -320,3 +320,12 @@ such run is listed in ``signoff/pending``.
        10 pS, abstol 10 pA. The cause in the solver is not found
      - signoff run of mdiv.toml: every run through. Outside CI the ss_bcs cal
        deck and one ratio-39 sample of 30 still stop (design notes)
+   * - 39
+     - The gain bench depended on the case of the project's folder
+     - A clean clone under a folder name with capitals: ngspice lowercased
+       the d_cosim path of the composed calibration deck and the three gain
+       runs stopped
+     - CI fails on some machines
+     - benches/compose.py links the compiled logic beside the deck under a
+       lowercase name
+     - tests of compose.py; signoff sim of the gain bench from such a folder

@@ -192,3 +192,28 @@ def test_shift_of_different_points_fails():
 def test_shift_with_a_missing_log_fails():
     with pytest.raises(ValueError):
         largest_shift(case("gain_points.log"), "legs_shift_max_pct = 0.1\n")
+
+
+# compose: d_cosim arguments
+
+def test_cosim_path_with_capitals_becomes_a_lowercase_link(tmp_path):
+    from compose import link_cosim
+    target = tmp_path / "Build" / "Logic.vvp"
+    target.parent.mkdir()
+    target.write_text("vvp")
+    line = f'.model rtl d_cosim simulation="ivlng" sim_args=["{target}"]\n'
+    out = link_cosim(line, str(tmp_path))
+    assert out == '.model rtl d_cosim simulation="ivlng" sim_args=["./logic.vvp"]\n'
+    assert os.path.realpath(tmp_path / "logic.vvp") == os.path.realpath(target)
+
+
+def test_cosim_missing_file_fails(tmp_path):
+    from compose import link_cosim
+    line = f'.model rtl d_cosim simulation="ivlng" sim_args=["{tmp_path}/none.vvp"]\n'
+    with pytest.raises(FileNotFoundError):
+        link_cosim(line, str(tmp_path))
+
+
+def test_line_without_cosim_is_kept(tmp_path):
+    from compose import link_cosim
+    assert link_cosim("vdd vdd 0 3.3\n", str(tmp_path)) == "vdd vdd 0 3.3\n"

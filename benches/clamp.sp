@@ -1,8 +1,6 @@
 * mdiv output clamps: supply ramp with cal_en low, iin3 at zero and back, iin1 through zero and back
 .include $ROOT/benches/harness.sp
-* gmin of 10 pS and abstol of 10 pA: with the defaults thd stopped at a clock edge on an extracted
-* quad unit at slow_cold, and with gmin alone cal stopped the same way at the ss_bcs crossing
-.option method=gear reltol=1e-4 itl4=50 rshunt=1e10 gmin=1e-11 abstol=1e-11
+.option method=gear reltol=1e-4 itl4=50 rshunt=1e10
 
 * cal_en stays low, so the mid code is held and the pins are passed
 vrst rst_s 0 pwl(0 0 3u 0 3.005u {vddl})

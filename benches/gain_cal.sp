@@ -1,8 +1,6 @@
 * mdiv gain, first part: calibration from a supply ramp, inputs at 50 ua, prints the found code
 .include $ROOT/benches/harness.sp
-* gmin of 10 pS and abstol of 10 pA: with the defaults thd stopped at a clock edge on an extracted
-* quad unit at slow_cold, and with gmin alone cal stopped the same way at the ss_bcs crossing
-.option method=gear reltol=1e-4 itl4=50 rshunt=1e10 gmin=1e-11 abstol=1e-11
+.option method=gear reltol=1e-4 itl4=50 rshunt=1e10
 
 vrst rst_s 0 pwl(0 0 4u 0 4.005u {vddl})
 vcal cal_s 0 pwl(0 0 1u {vddl})

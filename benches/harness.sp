@@ -10,6 +10,11 @@
 .include $ROOT/cells/mdiv_logic.spice
 .include $ROOT/cells/mdiv.spice
 
+* solver settings of every whole-circuit transient: with the defaults, mismatch sample 1 and thd at
+* slow_cold stopped at a clock edge on an extracted quad unit, and with gmin alone cal stopped the same
+* way at the ss_bcs crossing; each deck also holds its step to 5 ns
+.option gmin=1e-11 abstol=1e-11
+
 * supplies ramp from 0 v in 1 us through their board resistance
 vdda vdda_s 0 pwl(0 0 1u {vdd})
 rdda vdda_s vdda 1

@@ -2,9 +2,7 @@
 * then iin1 = 200 ua, iin2 = iin3 = 17 ua (iout = 200 ua), where the rough sinks at ma and mb
 * leave the followers their least current: each follower must keep at least 5 ua in every sample
 .include $ROOT/benches/harness.sp
-* gmin of 10 pS and abstol of 10 pA: with the default gmin, sample 1 stalled at the 12.5 us clock edge
-* on the extracted quad, and gmin alone still let the cal bench stop at a clock edge at one crossing
-.option method=gear reltol=1e-4 itl4=50 rshunt=1e10 gmin=1e-11 abstol=1e-11
+.option method=gear reltol=1e-4 itl4=50 rshunt=1e10
 
 vrst rst_s 0 pwl(0 0 3u 0 3.005u {vddl} 8u {vddl} 8.005u 0 10u 0 10.005u {vddl})
 vcal cal_s 0 pwl(0 0 8u 0 8.005u {vddl})

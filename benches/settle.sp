@@ -2,8 +2,7 @@
 * and iout is read 480 ns later, where the latch would decide; the error is in codes of the final step
 .include $ROOT/benches/core.sp
 * rshunt: the switched-off reference copies leave nodes that only off devices touch
-* gmin of 10 pS and abstol of 10 pA: with the defaults thd stopped at a clock edge on an extracted
-* quad unit at slow_cold, and with gmin alone cal stopped the same way at the ss_bcs crossing
+* gmin and abstol as in benches/harness.sp, which this deck does not include
 .option method=gear reltol=1e-4 rshunt=1e10 gmin=1e-11 abstol=1e-11
 .param code2=48
 

@@ -1,8 +1,7 @@
 * mdiv output step at iout near 200 ua: iin1 150 to 200 ua and back, iin2 = iin3 = 17 ua, mid code
 .include $ROOT/benches/core.sp
 * rshunt: the switched-off reference copies leave nodes that only off devices touch
-* gmin of 10 pS and abstol of 10 pA: with the defaults thd stopped at a clock edge on an extracted
-* quad unit at slow_cold, and with gmin alone cal stopped the same way at the ss_bcs crossing
+* gmin and abstol as in benches/harness.sp, which this deck does not include
 .option method=gear reltol=1e-4 rshunt=1e10 gmin=1e-11 abstol=1e-11
 
 vdda vdda 0 {vdd}

@@ -1,0 +1,81 @@
+#!/usr/bin/env bash
+# real-number model at the corner, its parameters from block runs at the same corner
+#   agreement: the transistors' calibration at 100 ua against the model's
+#   pfc: a line half-cycle on the model after its calibration
+set -euo pipefail
+
+mode=${1:?agreement or pfc}
+work=${SIGNOFF_DIR:?}
+temp=${SIGNOFF_TEMP:?}
+
+# stderr apart, so that solver notes cannot split the printed lines
+simulate() {
+  (cd "$work" && ngspice -b "$1.sp" > "$1.log" 2> "$1.err")
+  if grep -q "Error\|aborted" "$work/$1.err" "$work/$1.log"; then
+    cat "$work/$1.err" >&2
+    exit 1
+  fi
+}
+
+figure() {
+  python3 benches/read_figure.py "$work/$1.log" "$2"
+}
+
+# transistors first, so that the comparison at k is taken around their decision
+if [ "$mode" = agreement ]; then
+  python3 benches/compose.py benches/model_cal.sp "$work/model_cal.sp"
+  simulate model_cal
+  if [ "$(figure model_cal cal_done)" != 1 ]; then
+    echo "model: the transistors' calibration did not finish" >&2
+    exit 1
+  fi
+  code_transistors=$(figure model_cal trim_code)
+  iout_transistors=$(figure model_cal iout_a)
+elif [ "$mode" != pfc ]; then
+  echo "model: unknown mode $mode" >&2
+  exit 1
+fi
+
+# block runs
+python3 benches/compose.py benches/model_blocks.sp "$work/model_blocks.sp"
+simulate model_blocks
+if [ "$mode" = agreement ]; then
+  centre=$code_transistors
+  span=1
+else
+  centre=$(python3 benches/model_params.py "$work/model_blocks.log" --temp "$temp" --centre)
+  span=2
+fi
+codes=$(seq $((centre - span)) $((centre + span)) | awk '$1 >= 0 && $1 <= 63' | tr '\n' ' ')
+python3 benches/compose.py benches/model_compare.sp "$work/model_compare.sp"
+sed -i "s|^foreach trial 31 32 33$|foreach trial $codes|" "$work/model_compare.sp"
+grep -q "^foreach trial $codes$" "$work/model_compare.sp"
+simulate model_compare
+for deck in model_loop model_cmp; do
+  python3 benches/compose.py "benches/$deck.sp" "$work/$deck.sp"
+  simulate "$deck"
+done
+python3 benches/model_params.py "$work/model_blocks.log" --temp "$temp" \
+  --compare "$work/model_compare.log" --loop "$work/model_loop.log" --cmp "$work/model_cmp.log" \
+  --output "$work/mdiv.params"
+
+# the model around the calibration logic
+bench=benches/model_tb.sv
+if [ "$mode" = pfc ]; then
+  bench=benches/pfc_tb.sv
+fi
+iverilog -g2012 -o "$work/model.vvp" model/mdiv_analog.sv model/mdiv_model.sv rtl/mdiv_cal.sv "$bench"
+(cd "$work" && vvp -n model.vvp > model.log 2>&1) || { cat "$work/model.log" >&2; exit 1; }
+
+if [ "$mode" = pfc ]; then
+  echo "trim_code = $(python3 benches/read_figure.py "$work/model.log" trim_code)"
+  python3 benches/pfc_post.py "$work/pfc.txt"
+  exit 0
+fi
+
+[ "$(figure model cal_done)" = 1 ] || { echo "model: the model's calibration did not finish" >&2; exit 1; }
+code_model=$(figure model trim_code)
+iout_model=$(figure model iout_a)
+echo "trim_code_transistors = $code_transistors"
+echo "trim_code_model = $code_model"
+python3 benches/agreement.py "$iout_transistors" "$iout_model"

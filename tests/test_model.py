@@ -1,0 +1,224 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import model_params  # noqa: E402
+from agreement import difference_pct  # noqa: E402
+from pfc_post import error_max_pct, line_thd_pct, load  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+VT = model_params.BOLTZMANN * 300.15 / model_params.CHARGE
+WEIGHTS = [-0.28e-3 * 2**bit for bit in range(6)]
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as text:
+        return text.read()
+
+
+def trim_log(nf=1.03, vos=-1.2e-3, centre=-0.14e-3):
+    lines = []
+    for code, cen in [(0, 0), (1, 0), (2, 0), (4, 0), (8, 0), (16, 0), (32, 0), (63, 0), (32, 1)]:
+        voff = vos - model_params.vtrim(WEIGHTS, code) - cen * centre
+        lines.append(f"trim {code} {cen} {voff:.9g} {math.exp(voff / (nf * VT)):.9g}")
+    return "\n".join(lines) + "\n"
+
+
+# trim weights, nf and offset
+
+def test_trim_fit_known_answer():
+    weights, centre, nf, vos, residual = model_params.trim_fit(trim_log(), VT)
+    assert weights == pytest.approx(WEIGHTS, rel=1e-6)
+    assert centre == pytest.approx(-0.14e-3, rel=1e-6)
+    assert nf == pytest.approx(1.03, rel=1e-6)
+    assert vos == pytest.approx(-1.2e-3, rel=1e-5)
+    assert residual < 1e-6
+
+
+def test_trim_fit_sees_the_sign_of_the_offset():
+    assert model_params.trim_fit(trim_log(vos=1.2e-3), VT)[3] == pytest.approx(1.2e-3, rel=1e-5)
+
+
+def test_trim_fit_missing_code_fails():
+    text = "\n".join(line for line in trim_log().splitlines() if not line.startswith("trim 63 "))
+    with pytest.raises(ValueError):
+        model_params.trim_fit(text, VT)
+
+
+def test_trim_fit_garbled_line_fails():
+    with pytest.raises(ValueError):
+        model_params.trim_fit(trim_log() + "trim 5 0 nan\n", VT)
+
+
+def test_trim_fit_repeated_code_fails():
+    with pytest.raises(ValueError):
+        model_params.trim_fit(trim_log() + trim_log().splitlines()[0] + "\n", VT)
+
+
+# channel ratios
+
+def channel_log(bend=0.02):
+    lines = []
+    for name in model_params.CURRENTS:
+        current = float(name[:-1]) * 1e-6
+        r1 = 1 + bend * math.log(100e-6 / current)
+        r2 = 1 - bend / 2 * math.log(100e-6 / current)
+        r3 = 1 + bend / 4 * math.log(100e-6 / current)
+        g0 = 0.998
+        lines.append(f"channel 1 {name} {current:g} 1e-4 1e-4 {g0 * r1}")
+        lines.append(f"channel 2 {name} 1e-4 {current:g} 1e-4 {g0 * r2}")
+        lines.append(f"channel 3 {name} 1e-4 {current:g} {current:g} {g0 * r2 / r3}")
+    return "\n".join(lines) + "\n"
+
+
+def test_channel_tables_known_answer():
+    currents, ratio1, ratio2, ratio3 = model_params.channel_tables(channel_log())
+    assert currents[0] == pytest.approx(1e-6)
+    assert ratio1[0] == pytest.approx(1 + 0.02 * math.log(100), rel=1e-9)
+    assert ratio2[0] == pytest.approx(1 - 0.01 * math.log(100), rel=1e-9)
+    assert ratio3[0] == pytest.approx(1 + 0.005 * math.log(100), rel=1e-9)
+    assert ratio1[6] == ratio2[6] == ratio3[6] == pytest.approx(1)
+
+
+def test_channel_at_another_current_fails():
+    text = channel_log().replace("channel 2 5u 1e-4 5e-06", "channel 2 5u 1e-4 5.2e-06")
+    with pytest.raises(ValueError):
+        model_params.channel_tables(text)
+
+
+def test_channel_point_missing_fails():
+    text = "\n".join(line for line in channel_log().splitlines() if not line.startswith("channel 3 200u"))
+    with pytest.raises(ValueError):
+        model_params.channel_tables(text)
+
+
+# comparator threshold
+
+def test_comparator_real_log():
+    rk, threshold = model_params.comparator(case("model_cmp.log"))
+    assert rk == pytest.approx(164165)
+    assert threshold == pytest.approx((0.001756 + 0.002404) / 2)
+
+
+def decisions(levels):
+    lines = ["rk 150000"]
+    lines += [f"decision {n + 1} {bit} {vdiff}" for n, (bit, vdiff) in enumerate(levels)]
+    return "\n".join(lines) + "\n"
+
+
+def test_comparator_negative_threshold():
+    levels = [(1, 0.15), (1, 0.15), (0, -0.15)] + [(int(v > -0.003), v) for v in np.arange(-0.0075, 0.0076, 0.001)]
+    assert model_params.comparator(decisions(levels))[1] == pytest.approx(-0.003)
+
+
+def test_comparator_two_crossings_fail():
+    levels = [(1, 0.15), (1, 0.15), (0, -0.15), (0, -0.002), (1, -0.001), (0, 0.0), (1, 0.001)]
+    with pytest.raises(ValueError):
+        model_params.comparator(decisions(levels))
+
+
+def test_comparator_no_crossing_fails():
+    levels = [(1, 0.15), (1, 0.15), (0, -0.15), (0, -0.002), (0, -0.001), (0, 0.0)]
+    with pytest.raises(ValueError):
+        model_params.comparator(decisions(levels))
+
+
+def test_comparator_wrong_large_decision_fails():
+    levels = [(1, 0.15), (0, 0.15), (0, -0.15), (0, -0.002), (1, 0.001)]
+    with pytest.raises(ValueError):
+        model_params.comparator(decisions(levels))
+
+
+def test_comparator_undecided_level_fails():
+    levels = [(1, 0.15), (1, 0.15), (0, -0.15), (0.5, -0.002), (1, 0.001)]
+    with pytest.raises(ValueError):
+        model_params.comparator(decisions(levels))
+
+
+# comparison at k on the reference
+
+def test_reference_known_answer():
+    nf, vos, rk, iref = 1.03, -1.2e-3, 164e3, 50e-6
+    points = []
+    for code in (30, 31, 32, 33):
+        x = math.exp((vos - model_params.vtrim(WEIGHTS, code)) / (nf * VT))
+        points.append((code, rk * iref * (1.004 * x - 0.997)))
+    ref_ratio, sink_ratio = model_params.solve_reference(points, WEIGHTS, nf, vos, VT, rk, iref)
+    assert ref_ratio == pytest.approx(1.004, rel=1e-6)
+    assert sink_ratio == pytest.approx(0.997, rel=1e-6)
+
+
+def test_compare_points_repeated_fails():
+    with pytest.raises(ValueError):
+        model_params.compare_points("compare 31 -0.1\ncompare 31 -0.1\n")
+
+
+def test_predicted_code():
+    # vos - vtrim(code) = -1.2 mV + 0.28 mV * code crosses zero between 4 and 5
+    assert model_params.predicted_code(WEIGHTS, 1.03, -1.2e-3, VT) == 4
+
+
+# loop
+
+def test_loop_missing_mode_fails():
+    with pytest.raises(ValueError):
+        model_params.loop_figures("loop normal 3e6 70\n")
+
+
+def test_loop_known_answer():
+    assert model_params.loop_figures("loop normal 3e6 70\nloop reference 2e6 80\n") == ((3e6, 70), (2e6, 80))
+
+
+# pfc
+
+def test_pfc_error_ignores_low_current_and_finds_the_worst_in_both_orders():
+    iin1 = np.array([2e-6, 10e-6, 100e-6])
+    iin2 = np.full(3, 60e-6)
+    iin3 = np.full(3, 100e-6)
+    ideal = iin1 * 0.6
+    iout = ideal * np.array([1.5, 1.02, 0.99])
+    assert error_max_pct(iin1, iin2, iin3, iout) == pytest.approx(2.0)
+    assert error_max_pct(iin1[::-1], iin2, iin3, iout[::-1]) == pytest.approx(2.0)
+
+
+def test_pfc_error_with_no_usable_sample_fails():
+    with pytest.raises(ValueError):
+        error_max_pct(np.array([1e-6]), np.array([60e-6]), np.array([1e-4]), np.array([6e-7]))
+
+
+def test_line_thd_known_answer():
+    theta = np.pi * np.arange(10000) / 10000
+    assert line_thd_pct(np.abs(np.sin(theta))) < 1e-6
+    assert line_thd_pct(np.abs(np.sin(theta) + 0.05 * np.sin(3 * theta))) == pytest.approx(5.0, rel=1e-6)
+
+
+def test_pfc_load_garbled_fails(tmp_path):
+    path = tmp_path / "pfc.txt"
+    path.write_text("0 1 2 3\n" * 2000)
+    with pytest.raises(ValueError):
+        load(str(path))
+
+
+def test_pfc_load_short_fails(tmp_path):
+    path = tmp_path / "pfc.txt"
+    path.write_text("0 1 2 3 4\n" * 10)
+    with pytest.raises(ValueError):
+        load(str(path))
+
+
+# agreement
+
+def test_agreement_both_orders():
+    assert difference_pct(100e-6, 101e-6) == pytest.approx(1.0)
+    assert difference_pct(101e-6, 100e-6) == pytest.approx(100 / 101 * 1.0)
+
+
+def test_agreement_rejects_a_zero_current():
+    with pytest.raises(ValueError):
+        difference_pct(0.0, 100e-6)

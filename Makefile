@@ -92,4 +92,8 @@ review: rtl
 	$(EXTRA) step --corner fast_hot | tee -a build/review.txt
 	$(EXTRA) mismatch_ratio --corner typical --samples 30 | tee -a build/review.txt
 
-.PHONY: all rtl test check layout pictures quad legs crossings review
+# the calibration logic through the stock OpenROAD flow, timed at both corners
+flow:
+	signoff sim signoff/mdiv.toml flow
+
+.PHONY: all rtl test check layout pictures quad legs crossings review flow

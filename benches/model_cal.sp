@@ -25,6 +25,8 @@ let cal_done = done_level gt 0.5*vl
 meas tran iout avg vmo#branch from=16.5u to=17u
 echo "cal_done = $&cal_done"
 echo "trim_code = $&code"
-echo "iout_a = $&iout"
+* print keeps all the digits that echo drops
+let iout_a = iout
+print iout_a
 .endc
 .end

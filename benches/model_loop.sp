@@ -11,8 +11,9 @@ xb vdda vddl b1 b2 b3 core i1=100u i2=100u i3=100u code=32 cen={cen} cal={cal} i
 
 .control
 set num_threads=1
-foreach mode normal reference
-  if $mode = reference
+* pins, then the reference
+foreach mode 0 1
+  if $mode = 1
     alterparam cal=1
     alterparam cen=0
   end
@@ -27,7 +28,11 @@ foreach mode normal reference
   meas ac fc when mag=0 fall=1
   meas ac phase_c find phase when mag=0 fall=1
   let pm = 180 + phase_c
-  echo "loop $mode $&fc $&pm"
+  if $mode = 0
+    echo "loop normal $&fc $&pm"
+  else
+    echo "loop reference $&fc $&pm"
+  end
 end
 .endc
 .end

@@ -32,7 +32,7 @@ def main():
     elif args.name == "trim_code":
         print(int(round(value)))
     else:
-        print(f"{value:g}")
+        print(f"{value:.10g}")
 
 
 if __name__ == "__main__":

@@ -540,6 +540,32 @@ now sits on CZ rather than on TRIMA, the first stage's high-impedance node.
 The ota bench loads D with the drawn quad's twelve units of Nx = 4, not six of
 Nx = 8.
 
+Model bench
+-----------
+
+The model and pfc benches compose several decks in one run folder, and the
+first runs met these faults.
+
+- The gain bench, a command bench, had simulated the OTA as a schematic since
+  it was drawn. The tool's netlist for a command bench holds only the cells
+  that the bench lists, and the bench listed the quad alone, so the schematic
+  OTA that the composed deck includes stood in for the drawn one. The gain,
+  model and pfc benches now list every block. The gain figures of the earlier
+  runs are from an extracted quad with a schematic OTA.
+- The loop deck chose its mode with a string comparison in an ngspice ``if``,
+  which never held, so the run on the reference repeated the figures on the
+  pins (1.45 MHz and 86.3 degrees both). The modes are now numbered.
+- Vectors made after the first operating point vanish with their plot, so the
+  loop over the codes at K lost its code after one pass. Loop variables are
+  made before the first analysis.
+- A measure at the stop time of a transient fails. The calibration deck reads
+  the code 50 ns earlier.
+- ``echo`` prints six digits, which left the model bench's difference at
+  exactly zero. Iout is printed with ``print``, which keeps ten.
+- The first comparator ramp, 40 decisions over 44 us, stopped at 42 us with a
+  time step too small at VDDA. The ramp now spans −50 to 50 nA, the range in
+  which the comparator bench already holds every decision, over 25 decisions.
+
 Crossings
 ---------
 

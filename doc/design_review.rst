@@ -6,7 +6,8 @@ the kit's model cards. A second review of the plan added three cases (rows 13
 to 15). The review of the first landing on the schematic gave rows 16 to 27,
 and an independent review of the core's floorplan, given only the
 specification, the architecture and the floorplan, gave rows 28 to 32. Rows 33
-to 39 came up while the drawn OTA's rows were closed. Each row gives the failing case, its severity, the fix and the run that
+to 39 came up while the drawn OTA's rows were closed, and rows 40 to 44 while
+the model, the PFC run and the logic's flow were built. Each row gives the failing case, its severity, the fix and the run that
 covers it. Figures are from the schematic at the typical corner unless a corner
 is named, after calibration, made by ``signoff sim signoff/mdiv.toml BENCH``
 with the bench named. From row 16 on, "extracted" marks a figure with the quad and the OTA drawn
@@ -329,3 +330,46 @@ such run is listed in ``signoff/pending``.
      - benches/compose.py links the compiled logic beside the deck under a
        lowercase name
      - tests of compose.py; signoff sim of the gain bench from such a folder
+   * - 40
+     - The gain bench simulated the OTA as a schematic
+     - The tool's netlist for a command bench holds only the cells that the
+       bench lists. The gain bench listed the quad alone, so the schematic OTA
+       stood in for the drawn one in every gain figure since the OTA was drawn
+     - figures labelled extracted that were not
+     - The gain, model and pfc benches list every block
+     - gain bench in signoff run of mdiv.toml, figures renewed in the README
+   * - 41
+     - The model's agreement row does not reach a code boundary
+     - At the three corners the untrimmed offset is small and both searches
+       end at code 32, so the row shows the trim weights and the loop but not
+       a decision within a fraction of a code of its threshold
+     - coverage
+     - None in the row, which is fixed at 100 uA and the corners. The logic
+       bench sweeps the untrimmed offset across the trim range in steps of a
+       quarter code or less
+     - model bench; logic bench
+   * - 42
+     - The flow platform's Liberty is older than the kit's
+     - The platform's copies are revision 0.1.3 and the kit's 0.1.4, about
+       7,000 lines apart in pin capacitance ranges and conditions. Hold slack
+       at slow differed by 1 ps
+     - minor
+     - The flow repairs and times on the kit's Liberty
+     - flow bench
+   * - 43
+     - The kit's cell models lose their ifnone paths in Icarus
+     - Compiling the routed netlist with the kit's Verilog cells gives 68
+       "sorry" messages on ifnone with an edge-sensitive path; Icarus drops
+       those zero-delay paths
+     - minor, the reset test is functional
+     - The flow bench's reader accepts exactly that message and fails on any
+       other
+     - flow bench, gate_reset row
+   * - 44
+     - The flow times both corners on one RC extraction
+     - Slow and fast timing use the routed design's nominal parasitics, not
+       the largest at slow and the least at fast
+     - minor at 1 MHz; the least hold slack is 0.12 ns at fast, on a direct
+       flip-flop to flip-flop path
+     - None
+     - flow bench

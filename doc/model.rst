@@ -1,0 +1,187 @@
+Real-number model
+=================
+
+The model describes the analog part of cusp-mdiv by its equations in
+SystemVerilog (``model/mdiv_analog.sv``) and runs the calibration logic
+``rtl/mdiv_cal.sv``, unchanged, around it (``model/mdiv_model.sv``). It runs in
+Icarus Verilog 13, which carries real-valued ports (``input real``) as they are,
+so the currents pass between the blocks as reals in amperes and no other
+construct was needed. The model serves the runs that are too long for the
+transistors: the PFC line half-cycle and the logic bench.
+
+Equations
+---------
+
+With the inputs on the pins (CAL low), the output follows
+
+.. math::
+
+   I_{out} = \frac{I_{in1} r_1(I_{in1}) \cdot I_{in2} r_2(I_{in2})}{I_{in3} r_3(I_{in3})}
+             \exp\frac{V_{os} - V_{trim}}{n_f V_T}
+
+where :math:`r_1` to :math:`r_3` are the channels' ratio errors against their
+value at 100 uA, interpolated linearly in :math:`\ln I` between eight currents
+from 1 to 200 uA and held beyond them, :math:`V_T = kT/q` at the corner's
+temperature, and :math:`V_{trim}` is the sum of the weights of the set code bits
+plus the centring cell's weight while CEN is high.
+
+While CAL is high the inputs are on the 50 uA reference and IOUT carries no
+current. The output copy then drives the comparison node K against the Iref
+sink:
+
+.. math::
+
+   I_K = I_{ref} \left( \rho_{ref} \exp\frac{V_{os} - V_{trim}}{n_f V_T} - \rho_{sink} \right)
+
+and on each falling clock edge the comparator sets CMP to
+:math:`R_K I_K > V_{cmp}`. The logic reads CMP on the next rising edge, as in the
+circuit.
+
+The output loop acts on :math:`\ln I_{out}`. Its open-loop gain is taken as
+:math:`L(s) = \omega_u / (s (1 + s/p_2))` with :math:`p_2` and :math:`\omega_u`
+set so that the crossover and the phase margin equal those of the loop run. One
+pair holds on the pins, the other on the reference. The loop is stepped every
+``STEP_NS`` (1 ns in the model bench, 10 ns over the line half-cycle, where the
+line moves by under 1e-5 of its peak in a step).
+
+Parameters
+----------
+
+The model takes no value typed into a file. The command bench writes every
+parameter into ``mdiv.params`` in its run folder from block runs at the corner
+it is given, through the sign-off tool's header and netlists, so the quad and
+the OTA are the extracted ones. ``benches/model_params.py`` turns the runs'
+logs into the file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Parameter
+     - Meaning
+     - Run
+   * - ``trim_v_0`` to ``trim_v_5``
+     - input-referred weight of each code bit
+     - ``benches/model_blocks.sp``: V(D) − V(C) with the loop closed at 100 uA,
+       codes 0 and 2^b
+   * - ``centre_v``
+     - weight of the centring cell
+     - same, code 32 with CEN low and high
+   * - ``nf``, ``vos_v``
+     - slope and untrimmed offset
+     - same, least squares of ln(Iout/ideal) against the trim voltage over
+       codes 0, 1, 2, 4, 8, 16, 32 and 63
+   * - ``table_a_*``, ``ratio1_*`` to ``ratio3_*``
+     - channel ratio errors at 1, 2, 5, 10, 20, 50, 100 and 200 uA
+     - same, code 32: Iin1 alone, Iin2 alone, then Iin2 and Iin3 together,
+       the others at 100 uA
+   * - ``loop_fc_hz``, ``loop_pm_deg``, ``loop_fc_cal_hz``,
+       ``loop_pm_cal_deg``
+     - loop crossover and phase margin on the pins and on the reference
+     - ``benches/model_loop.sp``: Tian probe at the M0 gate, 100 uA inputs
+   * - ``rk_ohm``, ``cmp_offset_v``
+     - comparison resistor and the comparator's threshold in V(K) − V(KREF)
+     - ``benches/model_cmp.sp``: the comparator alone, ±1 uA at K, then a
+       ramp from −50 to 50 nA over 25 decisions
+   * - ``ref_ratio``, ``sink_ratio``
+     - the reference path's gain and the K sink's copy ratio
+     - ``benches/model_compare.sp``: V(K) − V(KREF) at DC on the reference,
+       centring cell off, at the codes around the decision
+   * - ``temp_c``
+     - temperature
+     - the corner
+
+The comparison at K is taken around the decision because one code is 1.1 to
+1.8% of gain. A model that landed one code away from the transistors would miss
+the 1% agreement, and the comparator's threshold and the K sink's copy error
+each move a decision by a fraction of a code. In the model bench the codes are
+the transistors' final code and its two neighbours. In the PFC bench, which has
+no transistor calibration, they are the code that the trim run predicts and two
+codes either side.
+
+Left out of the model: the output clamp (Iin3 must stay positive, else the
+model stops with an error), the supplies, noise and mismatch. The sweeps of
+Iin1 and of Iin2 move Iout with them, so the output path's dependence on current
+is counted in :math:`r_1` and :math:`r_2`. The series-resistance term of the
+quad, which goes with (1 − Iin2/Iin3)(Iin1 − Iin3), is not separable into
+channel terms and is left out; it is under 0.6% by the architecture's budget.
+
+Agreement with the transistors
+------------------------------
+
+The ``model`` bench calibrates the transistors from a supply ramp with every
+input at 100 uA (``benches/model_cal.sp``, reset released at 4 us) and reads
+Iout from 16.5 to 17 us, then runs the model through the same sequence
+(``benches/model_tb.sv``). Figures from ``signoff sim signoff/mdiv.toml model``,
+extracted quad and OTA, after calibration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code, transistors
+     - Code, model
+     - Iout, transistors
+     - Iout, model
+     - Difference
+   * - typical
+     - 32
+     - 32
+     - 100.31 uA
+     - 100.31 uA
+     - under 0.001%
+   * - slow_cold
+     - 32
+     - 32
+     - 100.51 uA
+     - 100.50 uA
+     - 0.012%
+   * - fast_hot
+     - 32
+     - 32
+     - 100.00 uA
+     - 100.01 uA
+     - 0.003%
+
+Note that at the three corners the untrimmed offset is small and both searches
+end at the mid code. The decisions near a code boundary are covered by the
+logic bench, which sweeps the untrimmed offset across the trim range, not by
+this row.
+
+PFC line half-cycle
+-------------------
+
+The ``pfc`` bench calibrates the model and then drives Iin1 with the rectified
+line, 200 uA · \|sin(2π · 50 Hz · t)\|, for 10 ms, with Iin2 at 60 uA and Iin3 at
+100 uA, and samples every microsecond (``benches/pfc_tb.sv``).
+``benches/pfc_post.py`` prints the largest \|Iout/ideal − 1\| where Iin1 is at
+least 5 uA, and the THD of the line current that Iout programs, that is the
+half-cycle unfolded to a full line period, harmonics 2 to 50 against the
+fundamental. Figures from ``signoff sim signoff/mdiv.toml pfc``, model with the
+corner's parameters, after calibration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Largest error, Iin1 ≥ 5 uA
+     - THD of the line current
+   * - typical
+     - 32
+     - 0.41%
+     - 0.010%
+   * - slow_cold
+     - 32
+     - 0.58%
+     - 0.010%
+   * - fast_hot
+     - 32
+     - 0.31%
+     - 0.013%
+
+The planted fault ``channel_cascode`` puts channel 1's NMOS cascode gate on the
+fixed cascode level VCN instead of its replica level VN1. The copy then leaves
+saturation at high current, the model's ratio at 200 uA falls by 8.4% at
+slow_cold, and the PFC error reaches 9.0% at slow_cold and 7.6% at fast_hot,
+so the fault fails the pfc_half_cycle row.

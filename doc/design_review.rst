@@ -11,8 +11,7 @@ the model, the PFC run and the logic's flow were built. Each row gives the faili
 covers it. Figures are from the schematic at the typical corner unless a corner
 is named, after calibration, made by ``signoff sim signoff/mdiv.toml BENCH``
 with the bench named. From row 16 on, "extracted" marks a figure with the quad and the OTA drawn
-and extracted. "Not run yet" marks a run that does not exist yet; each
-such run is listed in ``signoff/pending``.
+and extracted. Every run named here exists.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +33,7 @@ such run is listed in ``signoff/pending``.
        carries its own input, and the rough sinks at MA and MB only set the
        follower current
      - gain bench at (200, 5.1, 17) and (200, 17, 17) uA among its points:
-       0.97% worst point over the corners, extracted. make review, mismatch
+       0.96% worst point over the corners, extracted. make review, mismatch
        samples at (200, 5.1, 17) uA after calibration: −2.42% to +2.55%,
        sigma 1.23% (29 of 30 samples; one stopped at a clock edge, see the
        design notes)
@@ -46,7 +45,8 @@ such run is listed in ``signoff/pending``.
      - Row 1 removes the accuracy demand on the sinks. They are plain NMOS
        devices, and a sink in triode only moves the follower current
      - gain bench prints the least Vds − Vdsat of the sink devices:
-       0.24 V, and 0.016 V at fast_hot, where the gain error is 3.53%.
+       0.25 V, and 0.026 V at fast_hot, where the gain error is 0.64%,
+       extracted.
        ``make quad`` prints each follower's current at both points and
        corners (20 to 40 uA)
    * - 3
@@ -86,8 +86,11 @@ such run is listed in ``signoff/pending``.
      - blocks the calibration accuracy limit
      - The cell is off during the decisions and switched on with the final
        code, steered like a set bit
-     - cal bench: 0.07 to 0.53% over the corners, extracted. The model's
-       offset sweep: not built yet
+     - cal bench: 0.04 to 0.54% over the corners, extracted. logic bench
+       on the model: untrimmed offset swept over the trim range in 0.24 LSB
+       steps, two LSB sizes, comparator thresholds of 0 and ±3 mV, 1656
+       cases, every in-range case within one code of the ideal, residual at
+       most 0.531 LSB
    * - 7
      - Trim span short at one end
      - Mid code 100000 leaves 31 LSB above it, 7.87 mV at slow_cold
@@ -128,8 +131,10 @@ such run is listed in ``signoff/pending``.
        50 uA
      - minor
      - IOUT carries no current while the inputs are on the reference
-     - logic reset test: no unknown output. The logic bench with the clock
-       stopped in each state: not built yet
+     - logic reset test: no unknown output. logic bench on the model, clock
+       stopped for 5 us after each of the rising edges 0 to 10, held high and
+       held low: CAL_DONE low and IOUT at zero while the inputs are on the
+       reference, 22 cases, no failure
    * - 12
      - Reference copies dumped after calibration
      - Steering three 50 uA copies to a dump made the supply about 1.23 mA
@@ -169,7 +174,7 @@ such run is listed in ``signoff/pending``.
      - At 5 uA and fast_hot the input node fell below the cascode's gate less its Vgs, the input cascode went into triode, and the copy read +1.05% (NMOS) and +0.66% (PMOS): 3.53% at (5, 5.1, 17) uA
      - risks the gain limit once extracted
      - The input devices are plain diodes, and each copy's cascode gate comes from a one-tenth replica of its channel, so each copy sits at its diode's Vds from 5 to 200 uA
-     - gain bench, own row mirror_vds_match (at most 40 mV): 30.3 mV at slow_cold, 20.4 mV at fast_hot, extracted; gain error 0.67 to 0.97%, gain_error_2pct met at every corner
+     - gain bench, own row mirror_vds_match (at most 40 mV): 30.3 mV at slow_cold, 20.4 mV at fast_hot, extracted; gain error 0.64 to 0.96%, gain_error_2pct met at every corner
    * - 17
      - Gain grid skips Iin3 below 17 uA
      - Legal inputs include Iin3 = 5 uA (ratio 1.0) and 10 uA (ratios 0.5 to 1.0)
@@ -234,8 +239,11 @@ such run is listed in ``signoff/pending``.
      - The model can land one code from the transistors
      - One LSB is 1.1 to 1.8% of gain
      - model_agreement flips on small changes
-     - Belongs to the model, not built yet
-     - not run yet (signoff/pending, model)
+     - The model takes the comparison at K from a DC run of the core on the
+       reference at the transistors' final code and its two neighbours, and
+       the comparator's threshold from a ramp on the comparator alone
+     - model bench: both searches end at code 32 at every corner, Iout
+       within 0.012% (see row 41)
    * - 28
      - Most quad units were far from a contacted substrate tie
      - The units' p+ rings had no contacts and the only ties were at the port edge, 113 um from the farthest unit

@@ -28,21 +28,23 @@ and sets a 6-bit current trim in the OTA's first-stage load.
 Results
 -------
 
-The diode quad and the OTA are drawn (`layout/`) and every figure below
-comes from a run in which both are extracted, while the input mirrors, the
-followers, the comparator, the trim DAC and the logic stay schematics with
-wire estimates. The kit's typical models at 3.3 V and 27 C apply unless a
-corner is named. Each figure was made by `signoff run signoff/mdiv.toml` (the
-whole circuit) or `signoff run signoff/mdiv_core.toml` (the drawn blocks
-alone), with the bench named in the last column; `signoff sim CONFIG BENCH
---corner CORNER` repeats one of them.
+The diode quad and the OTA are drawn (`layout/`) and every transistor figure
+below comes from a run in which both are extracted, while the input mirrors,
+the followers, the comparator, the trim DAC and the logic stay schematics with
+wire estimates. The model figures come from the real-number model with each
+corner's parameters, taken from block runs of the same netlists. The kit's
+typical models at 3.3 V and 27 C apply unless a corner is named. Each figure
+was made by `signoff run signoff/mdiv.toml` (the whole circuit, the model and
+the logic) or `signoff run signoff/mdiv_core.toml` (the drawn blocks alone),
+with the bench named in the last column; `signoff sim CONFIG BENCH --corner
+CORNER` repeats one of them.
 
 | Figure | Value | Limit | Corner | Calibration | Bench |
 |---|---|---|---|---|---|
 | largest gain error at four multiply and divide points | 0.37% | 4% | typical | after | function |
 | same, worst corner | 0.63% | 4% | slow_cold | after | function |
-| largest gain error, Iin1 5 to 200 uA, Iin2/Iin3 0.3 to 1.0, Iin3 5 to 200 uA | 0.67% to 0.97% | 4% (2% stretch) | all three, worst slow_cold | after | gain |
-| same at Iin1 = 1 uA (stretch) | 2.10% to 2.68% | 4% | all three, worst fast_hot | after | gain |
+| largest gain error, Iin1 5 to 200 uA, Iin2/Iin3 0.3 to 1.0, Iin3 5 to 200 uA | 0.64% to 0.96% | 4% (2% stretch) | all three, worst slow_cold | after | gain |
+| same at Iin1 = 1 uA (stretch) | 2.16% to 2.68% | 4% | all three, worst fast_hot | after | gain |
 | unity-gain error, sigma of 30 mismatch samples | 0.59% | 1.2% | typical | after | mismatch |
 | same | 7.76% | reported | typical | before (mid code) | mismatch |
 | least follower current at (200, 17, 17) uA, 30 samples | 11.8 uA | 5 uA | typical | after | mismatch |
@@ -60,7 +62,14 @@ alone), with the bench named in the last column; `signoff sim CONFIG BENCH
 | comparator, wrong decisions on 50 nA at K | 0 | 0 | all three | none | cmp |
 | quad alone, log-domain error at (5, 60, 200) and (200, 5.1, 17) uA | 0.18% to 0.59% | 0.9% | all three | none | quad (mdiv_core) |
 | OTA alone, open-loop gain, least of Iout = 1.5, 50, 200 uA | 86.0 dB to 93.0 dB | 80 dB | all three, worst fast_hot | none | ota (mdiv_core) |
-| unknown outputs after reset | 0 | 0 | RTL | none | logic |
+| model against transistors, calibrated Iout at 100 uA (both end at code 32) | 0.0003% to 0.012% | 1% | all three | after | model |
+| model, PFC line half-cycle, largest error where Iin1 ≥ 5 uA | 0.31% to 0.58% | 4% | all three | after | pfc |
+| model, THD of the line current that Iout programs over the half-cycle | 0.010% to 0.013% | reported | all three | after | pfc |
+| logic bench around the model, failed checks in 1701 cases | 0 | 0 | RTL and model | all | logic |
+| unknown outputs after reset, RTL and routed netlist | 0 and 0 | 0 | RTL, gates | none | logic, flow |
+| routing violations of the calibration logic, sg13g2_stdcell | 0 | 0 | | | flow |
+| setup and hold slack at 1 MHz, 5% derate, slow corner | 399.46 ns, 0.292 ns | 0 | slow | | flow |
+| setup and hold slack at 1 MHz, 5% derate, fast corner | 399.78 ns, 0.124 ns | 0 | fast | | flow |
 
 The transfer curves and the
 error after calibration at typical come from the gain bench and are drawn by
@@ -73,17 +82,21 @@ The drawn quad (98 um by 134 um) and OTA (174 um by 287 um), from `make pictures
 ![quad](doc/mdiv_quad.png) ![ota](doc/mdiv_ota.png)
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`,
-which CI prints. Notes on the design, the crossing runs and the review runs are
-in `doc/design_notes.rst`, the floorplan in `doc/layout.rst`, and the review of
-the plan with the run that covers each finding in `doc/design_review.rst`.
+which CI prints. The real-number model, its parameters and its runs are
+described in `doc/model.rst`. Notes on the design, the crossing runs and the
+review runs are in `doc/design_notes.rst`, the floorplan in `doc/layout.rst`,
+and the review of the plan with the run that covers each finding in
+`doc/design_review.rst`.
 
 Use
 ---
 
-The sign-off tool `signoff` is needed, beside ngspice, Icarus Verilog, KLayout
-(with its Python module) and the IHP SG13G2 kit under `$PDK_ROOT`. It is the project's sign-off. Only a run whose
-last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed
-is in `signoff/pending`.
+The sign-off tool `signoff` is needed, beside ngspice, Icarus Verilog (version
+13, which carries the model's real-valued ports as they are), KLayout (with its
+Python module), the OpenROAD flow scripts under `$FLOW_HOME` with Yosys and
+OpenROAD, and the IHP SG13G2 kit under `$PDK_ROOT`. It is the project's
+sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that all that failed is in `signoff/pending`.
 
     make          # whole circuit at typical and the transfer plot doc/transfer.png
     make check    # the tests, the layout with its own rule checks, then signoff run on every configuration
@@ -93,7 +106,8 @@ and measures LU.b and the wide-metal spacing rules on it (layout/kit_rules.py),
 `make pictures` writes the layout PNGs, `make quad` runs the extracted quad
 alone at the three corners, `make legs` reruns the gain points with the quad's
 estimated leg resistance and heat, `make crossings` runs each block's shortest
-bench at the crossings and `make review` the design review's runs.
+bench at the crossings and `make review` the design review's runs. `make flow`
+runs the calibration logic through the stock OpenROAD flow alone.
 `.ci/run` installs what is missing and runs `make check`.
 
 | Pin | Direction | Level | Function |
@@ -121,5 +135,8 @@ bench at the crossings and `make review` the design review's runs.
 | 6-bit trim DAC and level shifters | cells/mdiv_trim.spice |
 | calibration logic in ngspice (d_cosim on Icarus) | cells/mdiv_logic.spice |
 | calibration logic | rtl/mdiv_cal.sv |
+| calibration logic through the stock OpenROAD flow, 1 MHz | flow/ |
+| real-number model of the analog part | model/mdiv_analog.sv |
+| model of the chip, the logic around the analog model | model/mdiv_model.sv |
 | analog top, used by the chip and the static benches | cells/mdiv_analog.spice |
 | top level | cells/mdiv.spice |

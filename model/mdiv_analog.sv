@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
 module mdiv_analog_model #(
+    // untyped, since icarus cannot pass a string-typed parameter down
     parameter PARAMS = "mdiv.params",
     parameter real   STEP_NS = 1.0
 ) (
@@ -33,44 +34,69 @@ module mdiv_analog_model #(
   real ref_ratio, sink_ratio, rk_ohm, cmp_offset_v;
   real vt;
 
-  // parameter file, one 'name = value' a line
+  // parameter file, one 'name = value' a line, each name exactly once
+  localparam int NAMES = 12 + 6 + 4 * POINTS;
+
+  function automatic string name_of(input int slot);
+    case (slot)
+      0: return "temp_c";
+      1: return "nf";
+      2: return "vos_v";
+      3: return "centre_v";
+      4: return "loop_fc_hz";
+      5: return "loop_pm_deg";
+      6: return "loop_fc_cal_hz";
+      7: return "loop_pm_cal_deg";
+      8: return "ref_ratio";
+      9: return "sink_ratio";
+      10: return "rk_ohm";
+      11: return "cmp_offset_v";
+      default:
+        if (slot < 18) return $sformatf("trim_v_%0d", slot - 12);
+        else if (slot < 18 + POINTS) return $sformatf("table_a_%0d", slot - 18);
+        else return $sformatf("ratio%0d_%0d", (slot - 18) / POINTS, (slot - 18) % POINTS);
+    endcase
+  endfunction
+
   task automatic read_params();
-    int file, count, index, seen, expected;
-    string name, tail;
+    int file, count, slot;
+    string name;
     real value;
+    real values[NAMES];
+    bit given[NAMES];
 
     file = $fopen(PARAMS, "r");
     if (file == 0) $fatal(1, "mdiv model: cannot open %s", PARAMS);
-    seen = 0;
     while (!$feof(file)) begin
       count = $fscanf(file, "%s = %f\n", name, value);
       if (count == -1) break;
-      if (count != 2) $fatal(1, "mdiv model: unreadable line in %s after %0d values", PARAMS, seen);
-      seen++;
-      index = -1;
-      if ($sscanf(name, "trim_v_%d%s", index, tail) == 1 && index >= 0 && index < 6) trim_v[index] = value;
-      else if ($sscanf(name, "table_a_%d%s", index, tail) == 1 && index >= 0 && index < POINTS) table_a[index] = value;
-      else if ($sscanf(name, "ratio1_%d%s", index, tail) == 1 && index >= 0 && index < POINTS) ratio[index] = value;
-      else if ($sscanf(name, "ratio2_%d%s", index, tail) == 1 && index >= 0 && index < POINTS) ratio[POINTS+index] = value;
-      else if ($sscanf(name, "ratio3_%d%s", index, tail) == 1 && index >= 0 && index < POINTS) ratio[2*POINTS+index] = value;
-      else if (name == "temp_c") temp_c = value;
-      else if (name == "nf") nf = value;
-      else if (name == "vos_v") vos_v = value;
-      else if (name == "centre_v") centre_v = value;
-      else if (name == "loop_fc_hz") loop_fc_hz = value;
-      else if (name == "loop_pm_deg") loop_pm_deg = value;
-      else if (name == "loop_fc_cal_hz") loop_fc_cal_hz = value;
-      else if (name == "loop_pm_cal_deg") loop_pm_cal_deg = value;
-      else if (name == "ref_ratio") ref_ratio = value;
-      else if (name == "sink_ratio") sink_ratio = value;
-      else if (name == "rk_ohm") rk_ohm = value;
-      else if (name == "cmp_offset_v") cmp_offset_v = value;
-      else $fatal(1, "mdiv model: unknown parameter %s in %s", name, PARAMS);
+      if (count != 2) $fatal(1, "mdiv model: unreadable line in %s", PARAMS);
+      slot = 0;
+      while (slot < NAMES && name_of(slot) != name) slot++;
+      if (slot == NAMES) $fatal(1, "mdiv model: unknown parameter %s in %s", name, PARAMS);
+      if (given[slot]) $fatal(1, "mdiv model: %s given twice in %s", name, PARAMS);
+      given[slot] = 1'b1;
+      values[slot] = value;
     end
     $fclose(file);
+    for (int k = 0; k < NAMES; k++) if (!given[k]) $fatal(1, "mdiv model: %s lacks %s", PARAMS, name_of(k));
 
-    expected = 12 + 6 + 4 * POINTS;
-    if (seen != expected) $fatal(1, "mdiv model: %s holds %0d values, %0d expected", PARAMS, seen, expected);
+    temp_c = values[0];
+    nf = values[1];
+    vos_v = values[2];
+    centre_v = values[3];
+    loop_fc_hz = values[4];
+    loop_pm_deg = values[5];
+    loop_fc_cal_hz = values[6];
+    loop_pm_cal_deg = values[7];
+    ref_ratio = values[8];
+    sink_ratio = values[9];
+    rk_ohm = values[10];
+    cmp_offset_v = values[11];
+    for (int b = 0; b < 6; b++) trim_v[b] = values[12+b];
+    for (int k = 0; k < POINTS; k++) table_a[k] = values[18+k];
+    for (int k = 0; k < 3 * POINTS; k++) ratio[k] = values[18+POINTS+k];
+
     if (nf <= 0.5 || rk_ohm <= 0 || loop_fc_hz <= 0 || loop_fc_cal_hz <= 0 || ref_ratio <= 0 || sink_ratio <= 0)
       $fatal(1, "mdiv model: %s holds a value out of range", PARAMS);
     for (int k = 1; k < POINTS; k++)

@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
 module mdiv_model #(
+    // untyped, since icarus cannot pass a string-typed parameter down
     parameter PARAMS = "mdiv.params",
     parameter real   STEP_NS = 1.0
 ) (

@@ -1,5 +1,6 @@
 import math
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -11,6 +12,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import model_params  # noqa: E402
 from agreement import difference_pct  # noqa: E402
 from pfc_post import error_max_pct, line_thd_pct, load  # noqa: E402
+from read_figure import read_figure  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 VT = model_params.BOLTZMANN * 300.15 / model_params.CHARGE
@@ -222,3 +224,84 @@ def test_agreement_both_orders():
 def test_agreement_rejects_a_zero_current():
     with pytest.raises(ValueError):
         difference_pct(0.0, 100e-6)
+
+
+# the model itself, compiled once
+
+MODEL_SOURCES = ["model/mdiv_analog.sv", "model/mdiv_model.sv", "rtl/mdiv_cal.sv", "tests/rtl/mdiv_model_static_tb.sv"]
+
+
+@pytest.fixture(scope="module")
+def model_binary(tmp_path_factory):
+    binary = tmp_path_factory.mktemp("model") / "static.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [os.path.join(ROOT, source) for source in MODEL_SOURCES],
+                   check=True)
+    return binary
+
+
+def model_parameters(vos=-2e-3, bend=0.0):
+    values = {"temp_c": 27.0, "nf": 1.02, "vos_v": vos, "centre_v": -0.15e-3}
+    values.update({f"trim_v_{bit}": -0.3e-3 * 2**bit for bit in range(6)})
+    currents = [1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 50e-6, 100e-6, 200e-6]
+    values.update({f"table_a_{k}": current for k, current in enumerate(currents)})
+    for channel in (1, 2, 3):
+        # channel 1 bends by `bend` for each factor e below 100 ua
+        values.update({f"ratio{channel}_{k}": 1 + (bend * math.log(100e-6 / c) if channel == 1 else 0.0)
+                       for k, c in enumerate(currents)})
+    values.update({"loop_fc_hz": 2e6, "loop_pm_deg": 70.0, "loop_fc_cal_hz": 2e6, "loop_pm_cal_deg": 70.0})
+    values.update({"ref_ratio": 1.0, "sink_ratio": 1.0, "rk_ohm": 164e3, "cmp_offset_v": 0.0})
+    return values
+
+
+def run_model(binary, folder, lines):
+    (folder / "mdiv.params").write_text("".join(lines))
+    return subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True, text=True)
+
+
+def expected_iout(values, ratio1=1.0):
+    vt = model_params.BOLTZMANN * (values["temp_c"] + 273.15) / model_params.CHARGE
+    vtrim = values["trim_v_5"]
+    return 30e-6 * ratio1 * 40e-6 / 60e-6 * math.exp((values["vos_v"] - vtrim) / (values["nf"] * vt))
+
+
+@pytest.mark.parametrize("vos", [-2e-3, 2e-3])
+def test_model_mid_code_known_answer(model_binary, tmp_path, vos):
+    values = model_parameters(vos=vos)
+    result = run_model(model_binary, tmp_path, [f"{k} = {v!r}\n" for k, v in values.items()])
+    assert result.returncode == 0, result.stdout
+    assert read_figure(result.stdout, "trim_code") == 32
+    assert read_figure(result.stdout, "iout_a") == pytest.approx(expected_iout(values), rel=1e-6)
+
+
+def test_model_channel_ratio_between_points(model_binary, tmp_path):
+    values = model_parameters(bend=0.01)
+    result = run_model(model_binary, tmp_path, [f"{k} = {v!r}\n" for k, v in values.items()])
+    assert result.returncode == 0, result.stdout
+    # 30 ua lies between the 20 and 50 ua points, linear in ln(i), so the bend is exact
+    ratio1 = 1 + 0.01 * math.log(100 / 30)
+    assert read_figure(result.stdout, "iout_a") == pytest.approx(expected_iout(values, ratio1), rel=1e-6)
+
+
+def test_model_missing_parameter_fails(model_binary, tmp_path):
+    lines = [f"{k} = {v!r}\n" for k, v in model_parameters().items() if k != "rk_ohm"]
+    assert run_model(model_binary, tmp_path, lines).returncode != 0
+
+
+def test_model_repeated_parameter_fails(model_binary, tmp_path):
+    lines = [f"{k} = {v!r}\n" for k, v in model_parameters().items()]
+    assert run_model(model_binary, tmp_path, lines + lines[:1]).returncode != 0
+
+
+def test_model_garbled_parameter_fails(model_binary, tmp_path):
+    lines = [f"{k} = {v!r}\n" for k, v in model_parameters().items()]
+    lines[1] = "nf = x\n"
+    assert run_model(model_binary, tmp_path, lines).returncode != 0
+
+
+def test_model_unknown_parameter_fails(model_binary, tmp_path):
+    lines = [f"{k} = {v!r}\n" for k, v in model_parameters().items()]
+    assert run_model(model_binary, tmp_path, lines + ["gain = 1.0\n"]).returncode != 0
+
+
+def test_model_missing_file_fails(model_binary, tmp_path):
+    assert subprocess.run(["vvp", "-n", str(model_binary)], cwd=tmp_path, capture_output=True).returncode != 0

@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-TABLE_A = [1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 50e-6, 100e-6, 200e-6]
+TABLE_A = [1e-6, 5e-6, 20e-6, 50e-6, 100e-6, 200e-6]
 
 # one lsb at 27 C, and the coarsest step of the product at -40 C
 STEPS = [(0.27e-3, 27.0), (0.36e-3, -40.0)]

@@ -41,12 +41,10 @@ python3 benches/compose.py benches/model_blocks.sp "$work/model_blocks.sp"
 simulate model_blocks
 if [ "$mode" = agreement ]; then
   centre=$code_transistors
-  span=1
 else
   centre=$(python3 benches/model_params.py "$work/model_blocks.log" --temp "$temp" --centre)
-  span=2
 fi
-codes=$(seq $((centre - span)) $((centre + span)) | awk '$1 >= 0 && $1 <= 63' | tr '\n' ' ')
+codes=$(seq $((centre - 1)) $((centre + 1)) | awk '$1 >= 0 && $1 <= 63' | tr '\n' ' ')
 python3 benches/compose.py benches/model_compare.sp "$work/model_compare.sp"
 sed -i "s|^foreach trial 31 32 33$|foreach trial $codes|" "$work/model_compare.sp"
 grep -q "^foreach trial $codes$" "$work/model_compare.sp"

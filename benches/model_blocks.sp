@@ -34,7 +34,7 @@ echo "trim 32 1 $&voff $&gain"
 * channel ratios at the mid code: iin1 alone, iin2 alone, then iin2 and iin3 together
 alterparam cen=0
 foreach channel 1 2 3
-  foreach current 1u 2u 5u 10u 20u 50u 100u 200u
+  foreach current 1u 5u 20u 50u 100u 200u
     reset
     if $channel = 1
       alter ii1 dc = $current

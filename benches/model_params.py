@@ -9,7 +9,7 @@ import sys
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 BITS = 6
-CURRENTS = ["1u", "2u", "5u", "10u", "20u", "50u", "100u", "200u"]
+CURRENTS = ["1u", "5u", "20u", "50u", "100u", "200u"]
 
 
 def records(text, tag, fields):

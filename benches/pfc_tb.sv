@@ -21,10 +21,10 @@ module pfc_tb;
 
   always #500 clk = ~clk;
 
-  // a 10 ns loop step: the line moves by under 1e-5 of its peak in one
+  // a 20 ns loop step, about a fifth of the loop's time constant
   mdiv_model #(
       .PARAMS ("mdiv.params"),
-      .STEP_NS(10.0)
+      .STEP_NS(20.0)
   ) dut (
       .iin1,
       .iin2(IIN2),

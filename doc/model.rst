@@ -20,8 +20,8 @@ With the inputs on the pins (CAL low), the output follows
              \exp\frac{V_{os} - V_{trim}}{n_f V_T}
 
 where :math:`r_1` to :math:`r_3` are the channels' ratio errors against their
-value at 100 uA, interpolated linearly in :math:`\ln I` between eight currents
-from 1 to 200 uA and held beyond them, :math:`V_T = kT/q` at the corner's
+value at 100 uA, interpolated linearly in :math:`\ln I` between six currents
+(1, 5, 20, 50, 100 and 200 uA) and held beyond them, :math:`V_T = kT/q` at the corner's
 temperature, and :math:`V_{trim}` is the sum of the weights of the set code bits
 plus the centring cell's weight while CEN is high.
 
@@ -41,8 +41,8 @@ The output loop acts on :math:`\ln I_{out}`. Its open-loop gain is taken as
 :math:`L(s) = \omega_u / (s (1 + s/p_2))` with :math:`p_2` and :math:`\omega_u`
 set so that the crossover and the phase margin equal those of the loop run. One
 pair holds on the pins, the other on the reference. The loop is stepped every
-``STEP_NS`` (1 ns in the model bench, 10 ns over the line half-cycle, where the
-line moves by under 1e-5 of its peak in a step).
+``STEP_NS``, 1 ns in the model bench and 20 ns, about a fifth of the loop's
+time constant, over the line half-cycle.
 
 Parameters
 ----------
@@ -72,7 +72,7 @@ logs into the file.
      - same, least squares of ln(Iout/ideal) against the trim voltage over
        codes 0, 1, 2, 4, 8, 16, 32 and 63
    * - ``table_a_*``, ``ratio1_*`` to ``ratio3_*``
-     - channel ratio errors at 1, 2, 5, 10, 20, 50, 100 and 200 uA
+     - channel ratio errors at 1, 5, 20, 50, 100 and 200 uA
      - same, code 32: Iin1 alone, Iin2 alone, then Iin2 and Iin3 together,
        the others at 100 uA
    * - ``loop_fc_hz``, ``loop_pm_deg``, ``loop_fc_cal_hz``,
@@ -96,8 +96,8 @@ The comparison at K is taken around the decision because one code is 1.1 to
 the 1% agreement, and the comparator's threshold and the K sink's copy error
 each move a decision by a fraction of a code. In the model bench the codes are
 the transistors' final code and its two neighbours. In the PFC bench, which has
-no transistor calibration, they are the code that the trim run predicts and two
-codes either side.
+no transistor calibration, they are the code that the trim run predicts and its
+two neighbours.
 
 Left out of the model: the output clamp (Iin3 must stay positive, else the
 model stops with an error), the supplies, noise and mismatch. The sweeps of

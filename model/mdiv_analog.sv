@@ -18,7 +18,7 @@ module mdiv_analog_model #(
     output real        ik
 );
 
-  localparam int POINTS = 8;
+  localparam int POINTS = 6;
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real CHARGE = 1.602176634e-19;
   localparam real PI = 3.14159265358979;

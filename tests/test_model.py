@@ -85,7 +85,7 @@ def test_channel_tables_known_answer():
     assert ratio1[0] == pytest.approx(1 + 0.02 * math.log(100), rel=1e-9)
     assert ratio2[0] == pytest.approx(1 - 0.01 * math.log(100), rel=1e-9)
     assert ratio3[0] == pytest.approx(1 + 0.005 * math.log(100), rel=1e-9)
-    assert ratio1[6] == ratio2[6] == ratio3[6] == pytest.approx(1)
+    assert ratio1[4] == ratio2[4] == ratio3[4] == pytest.approx(1)
 
 
 def test_channel_at_another_current_fails():
@@ -242,7 +242,7 @@ def model_binary(tmp_path_factory):
 def model_parameters(vos=-2e-3, bend=0.0):
     values = {"temp_c": 27.0, "nf": 1.02, "vos_v": vos, "centre_v": -0.15e-3}
     values.update({f"trim_v_{bit}": -0.3e-3 * 2**bit for bit in range(6)})
-    currents = [1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 50e-6, 100e-6, 200e-6]
+    currents = [1e-6, 5e-6, 20e-6, 50e-6, 100e-6, 200e-6]
     values.update({f"table_a_{k}": current for k, current in enumerate(currents)})
     for channel in (1, 2, 3):
         # channel 1 bends by `bend` for each factor e below 100 ua

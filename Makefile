@@ -92,4 +92,15 @@ review: rtl
 	$(EXTRA) step --corner fast_hot | tee -a build/review.txt
 	$(EXTRA) mismatch_ratio --corner typical --samples 30 | tee -a build/review.txt
 
-.PHONY: all rtl test check layout pictures quad legs crossings review
+# the datasheet's runs that the sign-off run does not make, summaries in build/datasheet.txt,
+# then its plots and doc/datasheet.rst; the table comes from the last signoff run of signoff/mdiv.toml
+datasheet: rtl layout
+	test -f build/signoff/mdiv/spec/values.csv || { echo "datasheet: run signoff run signoff/mdiv.toml first" >&2; exit 1; }
+	rm -f build/datasheet.txt
+	$(EXTRA) gain_mid --corner typical,slow_cold,fast_hot -j 2 | tee -a build/datasheet.txt
+	$(EXTRA) trim_codes --corner typical,slow_cold,fast_hot -j 2 | tee -a build/datasheet.txt
+	$(EXTRA) transfer --corner typical -j 1 | tee -a build/datasheet.txt
+	$(EXTRA) cal_trace --corner typical -j 1 | tee -a build/datasheet.txt
+	python3 scripts/datasheet.py
+
+.PHONY: all rtl test check layout pictures quad legs crossings review datasheet

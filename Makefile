@@ -96,4 +96,16 @@ review: rtl
 flow:
 	signoff sim signoff/mdiv.toml flow
 
-.PHONY: all rtl test check layout pictures quad legs crossings review flow
+# the datasheet's runs that the sign-off run does not make, summaries in build/datasheet.txt,
+# then its plots and doc/datasheet.rst; the table comes from the last signoff run of signoff/mdiv.toml
+JOBS ?= 2
+datasheet: rtl layout
+	test -f build/signoff/mdiv/spec/values.csv || { echo "datasheet: run signoff run signoff/mdiv.toml first" >&2; exit 1; }
+	rm -f build/datasheet.txt
+	$(EXTRA) gain_mid --corner typical,slow_cold,fast_hot -j $(JOBS) | tee -a build/datasheet.txt
+	$(EXTRA) trim_codes --corner typical,slow_cold,fast_hot -j $(JOBS) | tee -a build/datasheet.txt
+	$(EXTRA) transfer --corner typical -j 1 | tee -a build/datasheet.txt
+	$(EXTRA) cal_trace --corner typical -j 1 | tee -a build/datasheet.txt
+	python3 scripts/datasheet.py
+
+.PHONY: all rtl test check layout pictures quad legs crossings review flow datasheet

@@ -15,10 +15,13 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from datasheet_runs import (CORNERS, MID_CODE, check_log, device_area, error_grid, extracted_cells,  # noqa: E402
-                            gds_size, read_footprints, read_measure, read_mismatch, read_subckts, read_text,
+                            flow_areas, gds_size, read_footprints, read_measure, read_mismatch, read_subckts, read_text,
                             read_trace, read_trim_codes, read_values, rise_time, sigma, spec_rows, stale_inputs,
                             summarize, trace_code, trim_figures)
 from plot_transfer import read_points  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+from pfc_post import FLOOR, load  # noqa: E402
 
 SAMPLES = 30
 RELEASE = 4e-6  # reset release in benches/cal_trace.sp
@@ -292,6 +295,31 @@ def draw_mismatch(samples, path):
 
 # runs
 
+def draw_pfc(runs, path):
+    """runs: {corner: rows of t, iin1, iin2, iin3, iout} of the pfc bench"""
+    figure_object, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True,
+                                                gridspec_kw={"height_ratios": [1.6, 1]})
+    time, iin1, iin2, iin3, iout = runs["typical"].T
+    top.plot(1e3 * time, 1e6 * iin1, lw=1, label="Iin1")
+    top.plot(1e3 * time, 1e6 * iout, lw=1, label="Iout")
+    top.plot(1e3 * time, 1e6 * iin1 * iin2 / iin3, ":", color="black", lw=1, label="ideal")
+    top.set_ylabel("current (uA)")
+    top.set_title("model, typical, Iin2 = 60 uA, Iin3 = 100 uA, after calibration", fontsize=9)
+    top.legend(fontsize=8)
+    top.grid(alpha=0.3)
+    for corner in CORNERS:
+        time, iin1, iin2, iin3, iout = runs[corner].T
+        used = iin1 >= FLOOR
+        error = np.where(used, 100 * (iout / np.where(used, iin1 * iin2 / iin3, 1) - 1), np.nan)
+        bottom.plot(1e3 * time, error, lw=1, label=corner)
+    bottom.set_xlabel("time (ms)")
+    bottom.set_ylabel("error (%)")
+    bottom.legend(fontsize=8)
+    bottom.grid(alpha=0.3)
+    figure_object.tight_layout()
+    save(figure_object, path)
+
+
 def sim_folder(build, bench, corner):
     return os.path.join(build, "signoff", f"extra.sim.{bench}", "spec", bench, corner)
 
@@ -334,7 +362,10 @@ def area_rows(root, build, pdk):
         area = factor * (counted["mos"] + counted["resistor"]) + counted["mim"] + counted["stdcell"]
         total += area
         rows.append([BLOCKS[cell], "", f"{float(f'{area:.3g}'):,.0f}", "estimate"])
-    rows.append(["calibration logic", "", "not estimated", "not synthesised yet"])
+    die, core = flow_areas(read_text(os.path.join(build, "signoff", "mdiv", "spec", "flow", "typical", "orfs",
+                                                  "logs", "ihp-sg13g2", "mdiv_cal", "base", "6_report.json")))
+    total += die
+    rows.append(["calibration logic, routed on sg13g2_stdcell", f"core {core:,.0f} um²", f"{die:,.0f}", "flow bench"])
     rows.append(["sum of the above", "", f"{float(f'{total:.3g}'):,.0f}", "estimate"])
     return rows, factor
 
@@ -417,6 +448,14 @@ def main(root, build, doc, pdk):
             raise ValueError(f"{row}: the sample logs give {sigma(samples[:, column])}, values.csv {expected}")
     draw_mismatch(samples, os.path.join(doc, "datasheet_mismatch.png"))
 
+    pfc = {corner: load(os.path.join(signoff, "spec", "pfc", corner, "pfc.txt")) for corner in CORNERS}
+    draw_pfc(pfc, os.path.join(doc, "datasheet_pfc.png"))
+    pfc_thd = [read_measure(read_text(os.path.join(signoff, "spec", "pfc", corner, "command.log")), "thd_pct")
+               for corner in CORNERS]
+    pfc_errors = [sign_off.get(("pfc_half_cycle", corner)) for corner in CORNERS]
+    if None in pfc_errors:
+        raise ValueError("pfc_half_cycle has no value at every corner")
+
     areas, factor = area_rows(root, build, pdk)
 
     extra = {bench: bench_view(os.path.join(build, "signoff", f"extra.sim.{bench}"), bench)
@@ -459,6 +498,8 @@ def main(root, build, doc, pdk):
         "sigma_after": f"{sigma(samples[:, 2]):.2f}",
         "codes_least": str(int(samples[:, 3].min())),
         "codes_largest": str(int(samples[:, 3].max())),
+        "pfc_errors": ", ".join(f"{figure(value)}% at {corner}" for value, corner in zip(pfc_errors, CORNERS)),
+        "pfc_thd": f"{figure(min(pfc_thd))}% to {figure(max(pfc_thd))}%",
         "area": list_table(["Block", "Size", "Area (um²)", "Source"], areas, "Area"),
         "layout_factor": f"{factor:.1f}",
     }

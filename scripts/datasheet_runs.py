@@ -345,3 +345,17 @@ def gds_size(path):
     if box.empty():
         raise ValueError(f"{path}: the top cell is empty")
     return box.width(), box.height()
+
+
+def flow_areas(report_text):
+    """die and core area of the routed calibration logic, from the flow's final metrics"""
+    metrics = json.loads(report_text)
+    if not isinstance(metrics, dict):
+        raise ValueError("flow report: not a json object")
+    areas = []
+    for key in ("finish__design__die__area", "finish__design__core__area"):
+        value = metrics.get(key)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
+            raise ValueError(f"flow report: no positive {key}")
+        areas.append(float(value))
+    return tuple(areas)

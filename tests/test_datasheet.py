@@ -9,7 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 from datasheet import bench_view, characteristics, figure, fill, limit_text, reflow, transistor_view  # noqa: E402
-from datasheet_runs import (device_area, error_grid, extracted_cells, gds_size, read_footprints,  # noqa: E402
+from datasheet_runs import (device_area, error_grid, extracted_cells, flow_areas, gds_size, read_footprints,  # noqa: E402
                             read_measure, read_mismatch, read_subckts, read_trace, read_trim_codes, read_values,
                             rise_time, sigma, stale_inputs, summarize, trace_code, trim_figures)
 
@@ -363,3 +363,22 @@ def test_reflow_wraps_paragraphs_and_keeps_the_rest():
     assert len(paragraph) > 1 and all(len(line) <= 40 for line in paragraph)
     assert " ".join(paragraph).split() == ["word"] * 30 + ["end."]
     assert lines[-1] == "   * - " + "cell " * 30
+
+
+# flow_areas
+
+def test_flow_areas_known_answer():
+    text = '{"finish__design__die__area": 11104.9, "finish__design__core__area": 4768.24, "other": 1}'
+    assert flow_areas(text) == pytest.approx((11104.9, 4768.24))
+
+
+def test_flow_areas_missing_key_fails():
+    with pytest.raises(ValueError):
+        flow_areas('{"finish__design__die__area": 11104.9}')
+
+
+def test_flow_areas_garbled_fails():
+    with pytest.raises(ValueError):
+        flow_areas('{"finish__design__die__area": "big", "finish__design__core__area": 4768.24}')
+    with pytest.raises(ValueError):
+        flow_areas("die area 11104.9")

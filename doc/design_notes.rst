@@ -566,6 +566,25 @@ first runs met these faults.
   time step too small at VDDA. The ramp now spans −50 to 50 nA, the range in
   which the comparator bench already holds every decision, over 25 decisions.
 
+Logic bench and datasheet runs
+------------------------------
+
+- The logic bench first took a case as beyond the trim range when its best
+  residual was above half an LSB. With the comparator threshold at +3 mV that
+  moved about ten cases inside the range at each LSB size out of the count.
+  A case is now beyond the range only when its wanted code lies outside 0 to
+  63.
+- In Icarus a conditional operator between two strings gives an empty string
+  and then a load error, so the bench builds its case names with ``if``.
+- The datasheet's sweep of the 64 trim codes stopped at code 49 at typical: the
+  operating point failed gmin stepping, source stepping and the transient start
+  with the default gmin. The deck uses gmin 10 pS and abstol 10 pA, as the
+  whole-circuit harness does. Codes 48 and 50 read the same to six digits with
+  either setting.
+- The calibration trace first wrote CAL_DONE as a flat 1, because the deck's
+  ``let done`` hid the node vector ``done``. The trace is written before the
+  measures.
+
 Crossings
 ---------
 

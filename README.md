@@ -81,9 +81,12 @@ The drawn quad (98 um by 134 um) and OTA (174 um by 287 um), from `make pictures
 
 ![quad](doc/mdiv_quad.png) ![ota](doc/mdiv_ota.png)
 
-Rows not met yet, and parts not built yet, are listed in `signoff/pending`,
-which CI prints. The real-number model, its parameters and its runs are
-described in `doc/model.rst`. Notes on the design, the crossing runs and the
+The datasheet, with the electrical characteristics over the corners, the error
+maps before and after calibration, the trim range, the calibration timing, the
+PFC half-cycle and the area, is `doc/datasheet.rst`. Rows not met yet, and
+parts not built yet, are listed in `signoff/pending`, which CI prints. The
+real-number model, its parameters and its runs are described in
+`doc/model.rst`. Notes on the design, the crossing runs and the
 review runs are in `doc/design_notes.rst`, the floorplan in `doc/layout.rst`,
 and the review of the plan with the run that covers each finding in
 `doc/design_review.rst`.
@@ -107,7 +110,11 @@ and measures LU.b and the wide-metal spacing rules on it (layout/kit_rules.py),
 alone at the three corners, `make legs` reruns the gain points with the quad's
 estimated leg resistance and heat, `make crossings` runs each block's shortest
 bench at the crossings and `make review` the design review's runs. `make flow`
-runs the calibration logic through the stock OpenROAD flow alone.
+runs the calibration logic through the stock OpenROAD flow alone. `make
+datasheet` makes the datasheet's runs that the sign-off run does not
+(`benches/extra.toml`: gain_mid, trim_codes, transfer, cal_trace) and writes
+`doc/datasheet.rst` and its plots from them and from the last `signoff run
+signoff/mdiv.toml`.
 `.ci/run` installs what is missing and runs `make check`.
 
 | Pin | Direction | Level | Function |

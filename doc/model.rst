@@ -185,3 +185,48 @@ fixed cascode level VCN instead of its replica level VN1. The copy then leaves
 saturation at high current, the model's ratio at 200 uA falls by 8.4% at
 slow_cold, and the PFC error reaches 9.0% at slow_cold and 7.6% at fast_hot,
 so the fault fails the pfc_half_cycle row.
+
+Logic bench
+-----------
+
+The ``logic`` bench runs the calibration logic around the model in Icarus and
+checks itself. It writes its own parameter files with round values (nf of 1.02,
+binary trim weights, ratios of 1, a 2 MHz loop at 70 degrees, R_K of 164 kohm)
+as test stimuli, because it tests the logic over offsets, LSB sizes and
+sequences rather than at a corner. Each case runs its own copy of the model
+with a 10 ns loop step, and is judged 12 us after the last reset release:
+CAL_DONE high, and \|Iout/ideal − 1\| at the pins within half an LSB plus an
+eighth.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cases
+     - Count
+     - Check
+   * - untrimmed offset from +0.99 to −65.01 LSB in 0.24 LSB steps, LSB of
+       0.27 mV at 27 C and 0.36 mV at −40 C, comparator threshold 0 and ±3 mV
+     - 1656
+     - final code within one of the ideal code; an offset beyond the range
+       must end at code 0 or 63 and is reported apart
+   * - reset pulse of 2 us or 100 ns after each of the rising edges 1 to 10
+       after release
+     - 20
+     - code 32 while reset is low and until the first decision, then a
+       complete calibration
+   * - CAL_EN low
+     - 3
+     - code 32, the K current at zero, IOUT the pins' product at the mid code
+       from 1 us on, CAL_DONE on the third rising edge
+   * - clock stopped for 5 us after each of the rising edges 0 to 10, held
+       high and held low
+     - 22
+     - code held, CAL_DONE low unless already high, IOUT at zero while the
+       inputs are on the reference, then a complete calibration
+
+The sign-off run gives failures = 0 in 1701 cases, with 59 offsets beyond the
+range reported and a largest in-range residual of 0.531 LSB, above half an LSB
+only by the ±3 mV threshold. The planted fault ``search_length`` leaves the
+search one decision early, so the LSB is never decided. The bench then counts
+770 failures in 765 cases, while the reset test still reads no unknown output.
+

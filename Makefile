@@ -22,7 +22,7 @@ test: rtl
 check: test layout
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "  (no open row)"; fi
 
 MODELS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 

@@ -112,8 +112,8 @@ Agreement with the transistors
 The ``model`` bench calibrates the transistors from a supply ramp with every
 input at 100 uA (``benches/model_cal.sp``, reset released at 4 us) and reads
 Iout from 16.5 to 17 us, then runs the model through the same sequence
-(``benches/model_tb.sv``). Figures from ``signoff sim signoff/mdiv.toml model``,
-extracted quad and OTA, after calibration:
+(``benches/model_tb.sv``). Figures from the model bench of ``signoff run
+signoff/mdiv.toml``, extracted quad and OTA, after calibration:
 
 .. list-table::
    :header-rows: 1
@@ -157,8 +157,8 @@ line, 200 uA · \|sin(2π · 50 Hz · t)\|, for 10 ms, with Iin2 at 60 uA and Ii
 ``benches/pfc_post.py`` prints the largest \|Iout/ideal − 1\| where Iin1 is at
 least 5 uA, and the THD of the line current that Iout programs, that is the
 half-cycle unfolded to a full line period, harmonics 2 to 50 against the
-fundamental. Figures from ``signoff sim signoff/mdiv.toml pfc``, model with the
-corner's parameters, after calibration:
+fundamental. Figures from the pfc bench of ``signoff run signoff/mdiv.toml``,
+model with the corner's parameters, after calibration:
 
 .. list-table::
    :header-rows: 1
@@ -183,8 +183,8 @@ corner's parameters, after calibration:
 The planted fault ``channel_cascode`` puts channel 1's NMOS cascode gate on the
 fixed cascode level VCN instead of its replica level VN1. The copy then leaves
 saturation at high current, the model's ratio at 200 uA falls by 8.4% at
-slow_cold, and the PFC error reaches 9.0% at slow_cold and 7.6% at fast_hot,
-so the fault fails the pfc_half_cycle row.
+slow_cold, and the PFC error reaches 7.6 to 9.0% over the three corners, so the
+fault fails the pfc_half_cycle row (sign-off run, faults).
 
 Logic bench
 -----------

@@ -1,35 +1,10 @@
 #!/usr/bin/env bash
 # gain bench: calibrate at the corner, then hold the found code over the gain points
 set -euo pipefail
+: "${SIGNOFF_DIR:?}"
+source benches/simulate.sh
 
-work=${SIGNOFF_DIR:?}
-
-# stderr apart, so that solver notes cannot split the printed lines
-simulate() {
-  (cd "$work" && ngspice -b "$1.sp" > "$1.log" 2> "$1.err")
-  if grep -q "Error\|aborted" "$work/$1.err"; then
-    cat "$work/$1.err" >&2
-    exit 1
-  fi
-}
-
-python3 benches/compose.py benches/gain_cal.sp "$work/gain_cal.sp"
-simulate gain_cal
-code=$(python3 benches/read_figure.py "$work/gain_cal.log" trim_code)
-done=$(python3 benches/read_figure.py "$work/gain_cal.log" cal_done)
-if [ "$done" != "1" ]; then
-  echo "gain: the calibration run did not finish, so its code is not held" >&2
-  exit 1
-fi
-
-python3 benches/compose.py benches/gain_dc.sp "$work/gain_dc.sp"
-sed -i "s|^\.param code=32$|.param code=$code|" "$work/gain_dc.sp"
-grep -q "^\.param code=$code$" "$work/gain_dc.sp"
-simulate gain_dc
-
-echo "trim_code = $code"
-python3 benches/read_figure.py "$work/gain_dc.log" err_cal_max_pct --print
-python3 benches/read_figure.py "$work/gain_dc.log" err_cal_low_max_pct --print
-python3 benches/read_figure.py "$work/gain_dc.log" vce_max_v --print
-python3 benches/read_figure.py "$work/gain_dc.log" sink_margin_min_v --print
-python3 benches/read_figure.py "$work/gain_dc.log" vds_diff_max_mv --print
+hold_code gain_dc
+for name in err_cal_max_pct err_cal_low_max_pct vce_max_v sink_margin_min_v vds_diff_max_mv; do
+  python3 benches/read_figure.py "$SIGNOFF_DIR/gain_dc.log" "$name" --print
+done

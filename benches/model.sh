@@ -1,21 +1,12 @@
 #!/usr/bin/env bash
 # real-number model at the corner, its parameters from block runs at the same corner
-#   agreement: the transistors' calibration at 100 ua against the model's
-#   pfc: a line half-cycle on the model after its calibration
 set -euo pipefail
 
 mode=${1:?agreement or pfc}
 work=${SIGNOFF_DIR:?}
 temp=${SIGNOFF_TEMP:?}
 
-# stderr apart, so that solver notes cannot split the printed lines
-simulate() {
-  (cd "$work" && ngspice -b "$1.sp" > "$1.log" 2> "$1.err")
-  if grep -q "Error\|aborted" "$work/$1.err" "$work/$1.log"; then
-    cat "$work/$1.err" >&2
-    exit 1
-  fi
-}
+source benches/simulate.sh
 
 figure() {
   python3 benches/read_figure.py "$work/$1.log" "$2"

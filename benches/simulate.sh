@@ -1,0 +1,29 @@
+# shell functions of the command benches, sourced with SIGNOFF_DIR set
+
+# stderr apart, so that solver notes cannot split the printed lines
+simulate() {
+  (cd "$SIGNOFF_DIR" && ngspice -b "$1.sp" > "$1.log" 2> "$1.err")
+  if grep -q "Error\|aborted" "$SIGNOFF_DIR/$1.err" "$SIGNOFF_DIR/$1.log"; then
+    cat "$SIGNOFF_DIR/$1.err" >&2
+    exit 1
+  fi
+}
+
+# calibration from a supply ramp at 50 ua, then the deck given with the found code held
+hold_code() {
+  local deck=$1 code done
+  python3 benches/compose.py benches/gain_cal.sp "$SIGNOFF_DIR/gain_cal.sp"
+  simulate gain_cal
+  code=$(python3 benches/read_figure.py "$SIGNOFF_DIR/gain_cal.log" trim_code)
+  done=$(python3 benches/read_figure.py "$SIGNOFF_DIR/gain_cal.log" cal_done)
+  if [ "$done" != "1" ]; then
+    echo "$deck: the calibration run did not finish, so its code is not held" >&2
+    exit 1
+  fi
+
+  python3 benches/compose.py "benches/$deck.sp" "$SIGNOFF_DIR/$deck.sp"
+  sed -i "s|^\.param code=32$|.param code=$code|" "$SIGNOFF_DIR/$deck.sp"
+  grep -q "^\.param code=$code$" "$SIGNOFF_DIR/$deck.sp"
+  simulate "$deck"
+  echo "trim_code = $code"
+}

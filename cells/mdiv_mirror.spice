@@ -90,32 +90,33 @@ xr34 VN3 H3 VDDA VDDA sg13_hv_pmos w=10u l=1u as=3p ad=3p ps=21u pd=21u
 xr35 VN3 VN3 R3 VSS sg13_hv_nmos w=8u l=2u as=2.4p ad=2.4p ps=17u pd=17u
 xr36 R3 R3 VSS VSS sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
-* reference channel. xmr, xmk, xmv and xqr, xqr1 to xqr3 are uncalibrated copies, so they
-* are one matched group of 360 um2 each at w/l 10 (gm/id about 6 nmos, 3 pmos at 50 ua)
+* reference channel. xmr, xmk, xmv and xqr, xqr1 to xqr3 are uncalibrated copies, drawn as an
+* nmos and a pmos matched group of 720 um2 a device at w/l 10 (gm/id about 6 nmos, 3 pmos at
+* 50 ua); at 360 um2 the k sink's copy error set the worst mismatch sample at every corner
 xcr IREF VCN AR VSS sg13_hv_nmos w=80u l=1u ng=8 as=24p ad=24p ps=161u pd=161u
-xmr AR IREF VSS VSS sg13_hv_nmos w=60u l=6u ng=6 as=18p ad=18p ps=121u pd=121u
+xmr AR IREF VSS VSS sg13_hv_nmos w=85u l=8.5u ng=5 as=25.5p ad=25.5p ps=171u pd=171u
 
 * reference cascodes switch: vcn during calibration, vss after
 xgk1 GK CALH VCN VSS sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xgk2 GK CALHB VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * iref sink at k
-xmk BK IREF VSS VSS sg13_hv_nmos w=60u l=6u ng=6 as=18p ad=18p ps=121u pd=121u
+xmk BK IREF VSS VSS sg13_hv_nmos w=85u l=8.5u ng=5 as=25.5p ad=25.5p ps=171u pd=171u
 xck K GK BK VSS sg13_hv_nmos w=80u l=1u ng=8 as=24p ad=24p ps=161u pd=161u
 
 * iref conversion to pmos, pulled off after calibration
-xmv BV IREF VSS VSS sg13_hv_nmos w=60u l=6u ng=6 as=18p ad=18p ps=121u pd=121u
+xmv BV IREF VSS VSS sg13_hv_nmos w=85u l=8.5u ng=5 as=25.5p ad=25.5p ps=171u pd=171u
 xcv ZR GK BV VSS sg13_hv_nmos w=80u l=1u ng=8 as=24p ad=24p ps=161u pd=161u
-xqr ER ZR VDDA VDDA sg13_hv_pmos w=60u l=6u ng=6 as=18p ad=18p ps=121u pd=121u
+xqr ER ZR VDDA VDDA sg13_hv_pmos w=85u l=8.5u ng=5 as=25.5p ad=25.5p ps=171u pd=171u
 xpr ZR VCP ER VDDA sg13_hv_pmos w=100u l=0.5u ng=10 as=30p ad=30p ps=210u pd=210u
 xoff ZR CALH VDDA VDDA sg13_hv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * iref copies into the three input diodes
-xqr1 ER1 ZR VDDA VDDA sg13_hv_pmos w=60u l=6u ng=6 as=18p ad=18p ps=121u pd=121u
+xqr1 ER1 ZR VDDA VDDA sg13_hv_pmos w=85u l=8.5u ng=5 as=25.5p ad=25.5p ps=171u pd=171u
 xpr1 X1 VCP ER1 VDDA sg13_hv_pmos w=100u l=0.5u ng=10 as=30p ad=30p ps=210u pd=210u
-xqr2 ER2 ZR VDDA VDDA sg13_hv_pmos w=60u l=6u ng=6 as=18p ad=18p ps=121u pd=121u
+xqr2 ER2 ZR VDDA VDDA sg13_hv_pmos w=85u l=8.5u ng=5 as=25.5p ad=25.5p ps=171u pd=171u
 xpr2 X2 VCP ER2 VDDA sg13_hv_pmos w=100u l=0.5u ng=10 as=30p ad=30p ps=210u pd=210u
-xqr3 ER3 ZR VDDA VDDA sg13_hv_pmos w=60u l=6u ng=6 as=18p ad=18p ps=121u pd=121u
+xqr3 ER3 ZR VDDA VDDA sg13_hv_pmos w=85u l=8.5u ng=5 as=25.5p ad=25.5p ps=171u pd=171u
 xpr3 X3 VCP ER3 VDDA sg13_hv_pmos w=100u l=0.5u ng=10 as=30p ad=30p ps=210u pd=210u
 
 * wire estimates

@@ -6,16 +6,127 @@ kit's PCells: the diode quad (``mdiv_quad``) and the OTA with its output devices
 (``mdiv_ota``). The other blocks stay schematics with wire estimates. The GDS is
 built by ``make layout`` into ``build/gds`` and is not kept in the repository.
 
-Floorplan of the analog top
----------------------------
+Floorplan of the analog part
+----------------------------
 
-The quad and the OTA sit side by side with their port edges facing each other.
-The OTA's output group (M0, M0s and M0o with their cascodes) is placed at the
-far end of the OTA cell, on the quad's vertical axis of symmetry and at least
-50 um from the quad's nearest unit. These devices dissipate up to about 2 mW
-that follows the signal, and a temperature difference of 0.1 K between the two
-stacks moves the gain by about 1.5%. The input mirrors, the comparator and the
-trim DAC are placed on the other side of the OTA, away from the quad.
+Every analog block is drawn as a cell of its own. The cells are not yet
+assembled into one analog top, so the wiring between them stays a schematic
+(``cells/mdiv_analog.spice``) with wire estimates taken from the distances
+below. The plan is a column on the quad's vertical axis with the mirrors on one
+side and the comparator and trim DAC on the other, so that no clocked or
+switched net runs beside C, D, MA or MB.
+
+::
+
+                 +-----------+-------------------+-----------+
+                 |           |  OTA output group |   cmp     |
+                 |           |  (M0, M0s, M0o)   |  (K, R_K) |
+                 |  mirror   |                   +-----------+
+                 |           |       OTA         |   trim    |
+                 |  ch1 ch2  |  input zone       |  DAC and  |
+                 |  ch3 ref  +---port edge-------+  shifters |
+                 |           |      quad         |           |
+                 |           +-------------------+           |
+                 |           |     follow        |           |
+                 +-----------+-------------------+-----------+
+                 pins IIN1..3,  axis of symmetry    logic pins
+                 IREF, IBIAS                        TN, CENN, CALN, CLKN
+
+.. list-table:: Blocks and their places, x along the quad's rows, y along its axis
+   :header-rows: 1
+
+   * - Block
+     - Place
+     - Port edge
+     - Matched groups
+   * - mdiv_quad
+     - centre, port edge up against the OTA
+     - top, facing the OTA
+     - as below
+   * - mdiv_ota
+     - above the quad, output group at the far end, 169 um from its port edge
+     - bottom, facing the quad
+     - as below
+   * - mdiv_follow
+     - below the quad, centred on the axis
+     - top, facing the quad (MA, MB, K2, K3); COL2, COL3 and CASG on its left
+       edge towards the mirrors
+     - follower A and its cascode on the left, follower B and its cascode on
+       the right, mirror images about the axis; the four MIMs in one row, alike,
+       A's pair left and B's pair right
+   * - mdiv_mirror
+     - left of the quad and the OTA
+     - right, facing the quad and the OTA (C, COL2, COL3, MA, K, KBIAS, PB,
+       VCP, CASG, CALH, CALHB); pins IIN1 to IIN3, IREF and IBIAS on the left
+     - per channel the NMOS input device, its copy and the rough sink (xm11,
+       xm12, xm13) in one common-centroid row with dummies, and the PMOS diode
+       and copy (xq11, xq12) in another; the three channels drawn alike and
+       side by side in the same orientation, so that their ratio errors track;
+       the uncalibrated reference copies as two common-centroid groups with
+       dummies, NMOS (xmr, xmk, xmv) and PMOS (xqr, xqr1 to xqr3)
+   * - mdiv_cmp
+     - right of the OTA's output group, beside M0o's K cascode
+     - left, facing the OTA (K, KBIAS, PB); LCLK and CMP on the right
+     - input pair xm1, xm2 and loads xml1, xml2 in common centroid; the
+       StrongARM's pairs xs1/xs2, xs3/xs4, xs5/xs6 and its reset devices
+       mirror-symmetric about the latch's axis; R_K and the KREF follower xmf
+       with its replica xmx, xmy on one side, alike
+   * - mdiv_trim
+     - right of the OTA's input zone, below the comparator
+     - left, facing the OTA's input zone (PB, TRIMA, TRIMB); TN0 to TN5, CENN,
+       CALN and CLKN on the right towards the logic; CALH, CALHB and LCLK on top
+     - the 127 binary units and the centring unit in one common-centroid array
+       with a ring of dummies, each bit's units spread over the array; the
+       steering pairs in one row beside it; the seven level shifters and the
+       CAL and latch-clock drivers apart, at the logic edge
+
+The mirror carries the pin currents, about 2·|I| a channel, so VDDA and VSS
+enter it on trunks at least 5 um wide, and the emitter return of D2 and D3
+keeps its own trunk on the quad's axis. Every NMOS of a new block lies within
+20 um of a substrate tie (LU.b), with a ptap strip along each NMOS row as in
+the OTA. Every n-well has an n+ tie along each PMOS row. Wide supply metal is
+kept clear of its neighbours by the wide-metal spacing rules (0.6 um where
+width and run pass 10 um), and ``layout/kit_rules.py`` measures both on every
+drawn cell.
+
+.. list-table:: Wire estimates between the drawn blocks (``cells/mdiv_analog.spice``)
+   :header-rows: 1
+
+   * - Net
+     - Route
+     - Length
+     - Estimate
+   * - C
+     - mirror's port edge across to the quad's trunk and the OTA's pair
+     - 200 um
+     - 25 fF
+   * - D
+     - quad's port edge to the OTA's port edge
+     - 40 um
+     - 5 fF
+   * - TRIMA, TRIMB
+     - trim DAC's port edge to the OTA's input zone, side by side
+     - 80 um
+     - 10 fF each
+   * - MA, MB, K2, K3
+     - follower's port edge round the quad to its port edge
+     - 300 um
+     - 40 fF each
+   * - COL2, COL3
+     - mirror's port edge to the follower's left edge
+     - 150 um
+     - 20 fF each
+   * - K
+     - mirror's Iref sink across the OTA's top to the comparator
+     - 350 um
+     - 40 fF
+   * - G, CALH, CALHB
+     - inside the OTA, and the trim DAC to the mirror's switches
+     - as before
+     - 40, 60 and 60 fF
+
+The estimates take 0.12 fF/um for a minimum-width Metal2 or Metal3 wire over
+the substrate with its fringe, rounded up.
 
 Diode quad
 ----------

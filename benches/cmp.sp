@@ -1,22 +1,5 @@
 * mdiv comparator: decisions on 50 nA at k, under 1/8 lsb at every corner, after full-scale steps
-.include $ROOT/cells/mdiv_cmp.spice
-.option method=gear reltol=1e-4
-
-vdda vdda_s 0 {vdd}
-rdda vdda_s vdda 1
-vddl vddl_s 0 {vddl}
-rddl vddl_s vddl 1
-
-xcmp vdda vddl 0 k kbias lclk cmp mdiv_cmp
-
-* comparator bias as the mirror's switched pmos copy gives it
-ikb vdda kbias 10u
-rkb vdda kbias 100meg
-
-* latch clock from a vdda inverter as in the trim block, rising every 1 us from 1 us
-vclk clk 0 pulse({vdd} 0 1u 5n 5n 495n 1u)
-xpclk lclk clk vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnclk lclk clk 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.include $ROOT/benches/cmp_setup.sp
 
 * net current into k, m0o less the iref sink, changed 20 ns after each latch reset as the code moves
 * decision n sees the value set before 1u + n*1u: +2u -d +d -d +d -2u +d -d +d +d -d -d
@@ -24,11 +7,6 @@ xnclk lclk clk 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 ik 0 k pwl(0 2u 1.52u 2u 1.525u {-d} 2.52u {-d} 2.525u {d} 3.52u {d} 3.525u {-d}
 + 4.52u {-d} 4.525u {d} 5.52u {d} 5.525u -2u 6.52u -2u 6.525u {d} 7.52u {d} 7.525u {-d}
 + 8.52u {-d} 8.525u {d} 9.52u {d} 9.525u {d} 10.52u {d} 10.525u {-d} 11.52u {-d} 11.525u {-d})
-* drains of m0o and the iref sink
-ck k 0 0.2p
-
-* one standard-cell input
-xload cmpb cmp vddl 0 sg13g2_inv_1
 
 .control
 set num_threads=1

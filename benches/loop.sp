@@ -1,14 +1,6 @@
 * mdiv output loop: phase margin at the m0 gate by the tian method
-* two copies of the core, one with voltage and one with current injection
-.include $ROOT/benches/core.sp
-* rshunt: the switched-off reference copies leave nodes that only off devices touch
-.option method=gear reltol=1e-5 rshunt=1e10
-.param i1=1.5u i2=17u i3=17u code=32 mbx=0
-
-vdda vdda 0 {vdd}
-vddl vddl 0 {vddl}
-xa vdda vddl a1 a2 a3 core i1={i1} i2={i2} i3={i3} code={code} cen=1 mbx={mbx} vinj=1
-xb vdda vddl b1 b2 b3 core i1={i1} i2={i2} i3={i3} code={code} cen=1 mbx={mbx} iinj=1
+.param i1=1.5u i2=17u i3=17u code=32 mbx=0 cen=1 cal=0
+.include $ROOT/benches/tian_setup.sp
 
 .control
 set num_threads=1
@@ -41,17 +33,7 @@ foreach point 1 2 3 4 5 6 7
   if $point = 7
     alterparam mbx=-10u
   end
-  reset
-  ac dec 40 10k 1g
-  let ia = v.xa.vt#branch
-  let ib = v.xb.vt#branch
-  let vb = v(xb.out)
-  let loopgain = -(ib*ib - ia*vb + ib)/(ib*ib - ia*vb)
-  let mag = db(loopgain)
-  let phase = 180/pi*cph(loopgain)
-  meas ac fc when mag=0 fall=1
-  meas ac phase_c find phase when mag=0 fall=1
-  let pm = 180 + phase_c
+.include $ROOT/benches/tian_point.sp
   echo "point $point: fc = $&fc pm = $&pm"
   if $point lt 3
     if pm lt pm_low

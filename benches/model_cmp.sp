@@ -1,30 +1,9 @@
 * mdiv model parameters: comparator threshold and r_k, the comparator alone
-.include $ROOT/cells/mdiv_cmp.spice
-.option method=gear reltol=1e-4
-
-vdda vdda_s 0 {vdd}
-rdda vdda_s vdda 1
-vddl vddl_s 0 {vddl}
-rddl vddl_s vddl 1
-
-xcmp vdda vddl 0 k kbias lclk cmp mdiv_cmp
-
-* comparator bias as the mirror's switched pmos copy gives it
-ikb vdda kbias 10u
-rkb vdda kbias 100meg
-
-* latch clock from a vdda inverter as in the trim block, rising every 1 us from 1 us
-vclk clk 0 pulse({vdd} 0 1u 5n 5n 495n 1u)
-xpclk lclk clk vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnclk lclk clk 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.include $ROOT/benches/cmp_setup.sp
 
 * net current into k: +1 ua and -1 ua held for r_k, then a ramp from -50 na to 50 na over 25 decisions,
 * within the 50 na that the comparator bench holds to
 ik 0 k pwl(0 1u 2.52u 1u 2.525u -1u 3.52u -1u 3.525u -50n 28.52u 50n)
-ck k 0 0.2p
-
-* one standard-cell input
-xload cmpb cmp vddl 0 sg13g2_inv_1
 
 .control
 set num_threads=1

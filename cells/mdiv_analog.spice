@@ -11,7 +11,11 @@ xtrim VDDA VDDL VSS PB TRIMA TRIMB TN0 TN1 TN2 TN3 TN4 TN5 CENN CALN CLKN CALH C
 vfa VDDA FA 0
 vfb VDDA FB 0
 
-* wire estimates between blocks
+* wire estimates between blocks, from the floorplan's distances at 0.12 ff/um
+cwc C VSS 25f
+cwd D VSS 5f
+cwta TRIMA VSS 10f
+cwtb TRIMB VSS 10f
 cwg G VSS 40f
 cwk K VSS 40f
 cwcal CALH VSS 60f

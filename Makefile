@@ -4,11 +4,15 @@ SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CORNERS := typical slow_cold fast_hot
 GAIN_RUN := build/signoff/mdiv.sim.gain/spec/gain/typical
+JOBS ?= 2
 
-all: rtl
+all: build
 	signoff sim signoff/mdiv.toml function --corner typical
 	signoff sim signoff/mdiv.toml gain --corner typical
 	python3 scripts/plot_transfer.py $(GAIN_RUN) doc/transfer.png
+
+# what the benches simulate: the logic and every drawn block; CI builds through this target too
+build: rtl layout
 
 rtl: build/rtl/mdiv_cal.vvp
 
@@ -19,7 +23,7 @@ build/rtl/mdiv_cal.vvp: rtl/mdiv_cal.sv
 test: rtl
 	python3 -m pytest -q tests
 
-check: test layout
+check: build test
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "  (no open row)"; fi
@@ -92,13 +96,25 @@ review: rtl
 	$(EXTRA) step --corner fast_hot | tee -a build/review.txt
 	$(EXTRA) mismatch_ratio --corner typical --samples 30 | tee -a build/review.txt
 
+# the mismatch bench away from the typical corner, 30 samples each, summaries in build/mismatch.txt
+mismatch_corners: build
+	rm -f build/mismatch.txt
+	for corner in slow_cold fast_hot; do \
+	  signoff sim signoff/mdiv.toml mismatch --corner $$corner --samples 30 -j $(JOBS) | tee -a build/mismatch.txt || exit 1; \
+	done
+
+# the runs that once stopped at a clock edge, summaries in build/stalls.txt
+stalls: build
+	rm -f build/stalls.txt
+	$(EXTRA) cal --corner ss_bcs | tee -a build/stalls.txt
+	$(EXTRA) sine_zero --corner slow_cold | tee -a build/stalls.txt
+
 # the calibration logic through the stock OpenROAD flow, timed at both corners
 flow:
 	signoff sim signoff/mdiv.toml flow
 
 # the datasheet's runs that the sign-off run does not make, summaries in build/datasheet.txt,
 # then its plots and doc/datasheet.rst; the table comes from the last signoff run of signoff/mdiv.toml
-JOBS ?= 2
 datasheet: rtl layout
 	test -f build/signoff/mdiv/spec/values.csv || { echo "datasheet: run signoff run signoff/mdiv.toml first" >&2; exit 1; }
 	rm -f build/datasheet.txt
@@ -108,4 +124,4 @@ datasheet: rtl layout
 	$(EXTRA) cal_trace --corner typical -j 1 | tee -a build/datasheet.txt
 	python3 scripts/datasheet.py
 
-.PHONY: all rtl test check layout pictures quad legs crossings review flow datasheet
+.PHONY: all build rtl test check layout pictures quad legs crossings review mismatch_corners stalls flow datasheet

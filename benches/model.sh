@@ -63,6 +63,17 @@ if [ "$mode" = pfc ]; then
 fi
 
 [ "$(figure model cal_done)" = 1 ] || { echo "model: the model's calibration did not finish" >&2; exit 1; }
+
+# both at the gain bench's points with the transistors' code held
+simulate_at_code model_points "$code_transistors"
+python3 benches/model_points.py write "$work/model_points.log" "$work/points.txt"
+iverilog -g2012 -o "$work/points.vvp" model/mdiv_analog.sv benches/model_points_tb.sv
+(cd "$work" && vvp -n points.vvp "+code=$code_transistors" > model_points_tb.log 2>&1) || {
+  cat "$work/model_points_tb.log" >&2
+  exit 1
+}
+python3 benches/model_points.py compare "$work/model_points.log" "$work/model_points_tb.log"
+
 code_model=$(figure model trim_code)
 iout_model=$(figure model iout_a)
 echo "trim_code_transistors = $code_transistors"

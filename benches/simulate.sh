@@ -21,9 +21,14 @@ hold_code() {
     exit 1
   fi
 
-  python3 benches/compose.py "benches/$deck.sp" "$SIGNOFF_DIR/$deck.sp"
-  sed -i "s|^\.param code=32$|.param code=$code|" "$SIGNOFF_DIR/$deck.sp"
-  grep -q "^\.param code=$code$" "$SIGNOFF_DIR/$deck.sp"
-  simulate "$deck"
+  simulate_at_code "$deck" "$code"
   echo "trim_code = $code"
+}
+
+# a held-code deck composed with the code given in place of code=32
+simulate_at_code() {
+  python3 benches/compose.py "benches/$1.sp" "$SIGNOFF_DIR/$1.sp"
+  sed -i "s|^\.param code=32$|.param code=$2|" "$SIGNOFF_DIR/$1.sp"
+  grep -q "^\.param code=$2$" "$SIGNOFF_DIR/$1.sp"
+  simulate "$1"
 }

@@ -217,3 +217,65 @@ def test_cosim_missing_file_fails(tmp_path):
 def test_line_without_cosim_is_kept(tmp_path):
     from compose import link_cosim
     assert link_cosim("vdd vdd 0 3.3\n", str(tmp_path)) == "vdd vdd 0 3.3\n"
+
+
+# model_points: the model against the transistors
+
+from model_points import largest_difference  # noqa: E402
+
+
+def scaled(text, factors):
+    """the gain_points case with the Iout of its 5 uA and 200 uA points scaled"""
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "point" and fields[1] in factors:
+            fields[4] = f"{float(fields[4]) * factors[fields[1]]:.9g}"
+        lines.append(" ".join(fields))
+    return "\n".join(lines) + "\n"
+
+
+def test_model_points_known_answer():
+    transistors = case("gain_points.log")
+    difference, point = largest_difference(transistors, scaled(transistors, {"5E-06": 1.01}))
+    assert difference == pytest.approx(1.0, rel=1e-3)
+    assert point[0] == pytest.approx(5e-6)
+
+
+def test_model_points_low_model_counts_too():
+    transistors = case("gain_points.log")
+    difference, point = largest_difference(transistors, scaled(transistors, {"0.0002": 0.98}))
+    assert difference == pytest.approx(2.0, rel=1e-3)
+    assert point[0] == pytest.approx(200e-6)
+
+
+def test_model_points_picks_the_larger_in_both_orders():
+    transistors = case("gain_points.log")
+    first = largest_difference(transistors, scaled(transistors, {"5E-06": 1.003, "0.0002": 0.995}))
+    second = largest_difference(transistors, scaled(transistors, {"5E-06": 1.005, "0.0002": 0.997}))
+    assert first[0] == pytest.approx(0.5, rel=1e-3) and first[1][0] == pytest.approx(200e-6)
+    assert second[0] == pytest.approx(0.5, rel=1e-3) and second[1][0] == pytest.approx(5e-6)
+
+
+def test_model_points_leave_out_the_1_ua_end():
+    transistors = case("gain_points.log")
+    difference, _ = largest_difference(transistors, scaled(transistors, {"1E-06": 1.5}))
+    assert difference == pytest.approx(0.0)
+
+
+def test_model_points_missing_point_fails():
+    transistors = case("gain_points.log")
+    model = "\n".join(line for line in transistors.splitlines() if not line.startswith("point 5E-06"))
+    with pytest.raises(ValueError):
+        largest_difference(transistors, model)
+
+
+def test_model_points_garbled_line_fails():
+    transistors = case("gain_points.log")
+    with pytest.raises(ValueError):
+        largest_difference(transistors, transistors.replace("point 5E-06 6E-05", "point 5E-06"))
+
+
+def test_model_points_empty_model_fails():
+    with pytest.raises(ValueError):
+        largest_difference(case("gain_points.log"), "points = 0\n")

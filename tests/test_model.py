@@ -305,3 +305,58 @@ def test_model_unknown_parameter_fails(model_binary, tmp_path):
 
 def test_model_missing_file_fails(model_binary, tmp_path):
     assert subprocess.run(["vvp", "-n", str(model_binary)], cwd=tmp_path, capture_output=True).returncode != 0
+
+
+# the model at held-code points, as the model bench compares it with the transistors
+
+@pytest.fixture(scope="module")
+def points_binary(tmp_path_factory):
+    binary = tmp_path_factory.mktemp("points") / "points.vvp"
+    sources = ["model/mdiv_analog.sv", "benches/model_points_tb.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [os.path.join(ROOT, source) for source in sources],
+                   check=True)
+    return binary
+
+
+def run_points(binary, folder, points, code="+code=32"):
+    values = model_parameters(bend=0.01)
+    (folder / "mdiv.params").write_text("".join(f"{k} = {v!r}\n" for k, v in values.items()))
+    (folder / "points.txt").write_text(points)
+    return values, subprocess.run(["vvp", "-n", str(binary), code], cwd=folder, capture_output=True, text=True)
+
+
+def test_model_points_known_answer(points_binary, tmp_path):
+    values, result = run_points(points_binary, tmp_path, "3e-05 4e-05 6e-05\n0.0002 5e-06 1e-05\n")
+    assert result.returncode == 0, result.stdout
+    rows = [line.split() for line in result.stdout.splitlines() if line.startswith("point ")]
+    assert len(rows) == 2
+    # the centring cell is on with the held code
+    vt = model_params.BOLTZMANN * 300.15 / model_params.CHARGE
+    centre = math.exp(-values["centre_v"] / (values["nf"] * vt))
+    assert float(rows[0][4]) == pytest.approx(expected_iout(values, 1 + 0.01 * math.log(100 / 30)) * centre, rel=1e-6)
+    # 200 ua is beyond the table's last point, where channel 1 is held; 5 ua sits on channel 2's point
+    gain = math.exp((values["vos_v"] - values["trim_v_5"] - values["centre_v"]) / (values["nf"] * vt))
+    expected = 200e-6 * (1 + 0.01 * math.log(0.5)) * 5e-6 / 10e-6 * gain
+    assert float(rows[1][4]) == pytest.approx(expected, rel=1e-6)
+
+
+def test_model_points_other_code(points_binary, tmp_path):
+    values, result = run_points(points_binary, tmp_path, "0.0001 0.0001 0.0001\n", code="+code=33")
+    assert result.returncode == 0, result.stdout
+    vt = model_params.BOLTZMANN * 300.15 / model_params.CHARGE
+    vtrim = values["trim_v_5"] + values["trim_v_0"] + values["centre_v"]
+    expected = 100e-6 * math.exp((values["vos_v"] - vtrim) / (values["nf"] * vt))
+    rows = [line.split() for line in result.stdout.splitlines() if line.startswith("point ")]
+    assert float(rows[0][4]) == pytest.approx(expected, rel=1e-6)
+
+
+def test_model_points_garbled_file_fails(points_binary, tmp_path):
+    assert run_points(points_binary, tmp_path, "3e-05 x 6e-05\n")[1].returncode != 0
+
+
+def test_model_points_empty_file_fails(points_binary, tmp_path):
+    assert run_points(points_binary, tmp_path, "")[1].returncode != 0
+
+
+def test_model_points_without_a_code_fails(points_binary, tmp_path):
+    assert run_points(points_binary, tmp_path, "3e-05 4e-05 6e-05\n", code="+other=1")[1].returncode != 0

@@ -92,8 +92,4 @@ xshclk VDDA VDDL VSS CLKN clk_h clkb_h mdiv_trim_shift
 xpclk LCLK clkb_h VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnclk LCLK clkb_h VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire estimates
-cw_calh CALH VSS 20f
-cw_calhb CALHB VSS 20f
-cw_lclk LCLK VSS 10f
 .ends

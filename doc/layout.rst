@@ -340,3 +340,77 @@ stage's high-impedance node.
      - 49,891 um²
    * - output group to the port edge
      - 169 um
+
+Trim DAC
+--------
+
+``layout/mdiv_trim.py`` draws the DAC as a unit array with the steering row
+above it, a channel of Metal4 spines to its right and a column of level
+shifters at the logic edge. PB, TRIMA and TRIMB leave on Metal3 at the left
+edge, which faces the OTA's input zone. TN0 to TN5, CENN, CALN and CLKN enter
+on Metal3 at the right edge, and CALH, CALHB and LCLK leave on Metal4 at the
+top. VDDA, VSS and VDDL are the bottom ends of their Metal4 spines.
+
+.. image:: mdiv_trim.png
+   :width: 60%
+
+The DAC holds 64 units, the 63 of bits 0 to 5 and the centring unit, each an
+sg13_hv_pmos of 0.3 um by 90 um. They stand in two columns of 32 rows with
+the 90 um channel along the row. Every bit takes its units in pairs that are
+point-symmetric about the centre of the array, so each bit's centroid is the
+array's centre. The pairs are dealt out by the ruler sequence, which puts bit
+5 on a checkerboard and spreads every lower bit evenly over the height of both
+columns. Bit 0 and the centring unit form the pair nearest the centre, one on
+each side of it.
+
+.. list-table:: Unit order, row 0 at the bottom (c is the centring unit)
+   :header-rows: 1
+
+   * - Column
+     - Rows 0 to 31
+   * - left
+     - 5 4 5 3 5 4 5 2 5 4 5 3 5 4 5 0 5 4 5 3 5 4 5 2 5 4 5 3 5 4 5 1
+   * - right
+     - 1 5 4 5 3 5 4 5 2 5 4 5 3 5 4 5 c 5 4 5 3 5 4 5 2 5 4 5 3 5 4 5
+
+A dummy row lies above and below the array, and each row ends in a dummy of
+l = 1 um that shares the unit's outer diffusion. A full-length end column was
+not drawn, because a 90 um channel sees its surroundings only within about a
+micrometre of its ends. Every dummy has all its terminals on VDDA, so LVS
+drops them. The units of each half column share one poly plate, which is
+contacted to PB next to an n+ well tie that crosses the array between rows 15
+and 16. With the ties below and above the array, no p+ area is more than 20 um
+from a tie (LU.a). The outer sources are joined by Metal1 bars, which meet the
+Metal1 sheets over the dummy rows and form a VDDA ring.
+
+Each drain is a Metal1 stub into a Metal2 bus in the channel between the
+columns, with one set of buses for each column. The buses rise to Metal3
+tracks under the steering row, which holds the 14 steering devices as pairs in
+bit order, with the centring pair at the end. TRIMA and TRIMB run to the port
+edge on neighbouring tracks. The gate tracks cross the channel on Metal5 and
+drop onto their spines.
+
+Each level shifter is a strip of its own, with the pull-ups in a VDDA well
+over an n+ tie, the pull-downs over a ptap strip and the kit's
+``sg13g2_inv_1``, read from the kit's GDS, on VDDL with its ground rail on the
+same tie. The strips are stacked from bit 0 at the bottom to CENN, CALN and
+CLKN, and the CAL and latch-clock drivers form the top strip. The VDDL wells
+are at least 1.8 um from every VDDA well.
+
+.. list-table:: Drawn trim DAC
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - size
+     - 275.3 um by 116.3 um
+   * - area (sign-off figure mdiv_trim.area_um2)
+     - 32,013 um²
+   * - unit array with dummies, ties and well
+     - 202.5 um by 77.4 um
+   * - row pitch
+     - 2 um, with 6 um between rows 15 and 16 for the tie
+   * - channel between the columns
+     - 14 buses at 1 um pitch
+   * - shifter strip pitch
+     - 11.1 um

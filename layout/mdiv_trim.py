@@ -23,6 +23,7 @@ CONTACT = (70, 230)
 END_L = 1000
 END_SHIFT = END_L + 380
 
+# rows 15 and 16 are parted by an extra 4 um for the well tie that keeps the array within LU.a
 PITCH = 2000
 ROWS = 32
 MIDDLE = 4000
@@ -129,10 +130,13 @@ def draw_array(drawing, x0, y0):
     drawing.box("Metal1", outer[0], bottom, left + CONTACT[1], top)
     drawing.box("Metal1", right + UNIT_ACTIVE - CONTACT[1], bottom, outer[1], top)
     drawing.box("Metal1", outer[0], bottom, outer[1], y0 + 300)
-    drawing.box("Metal1", outer[0], top - 2700 - 0, outer[1], top)
+    drawing.box("Metal1", outer[0], top - 2700, outer[1], top)
     drawing.ntap(outer[0], bottom, outer[1], bottom + 1000)
     drawing.ntap(outer[0], top - 1000, outer[1], top)
     drawing.ntap(outer[0], gap + 2500, outer[1], gap + 3500)
+
+    # one well and one thick-oxide region over everything: the pcells' own leave gaps between rows
+    # under NW.b and TGO.e, and a tie inside thick oxide needs 0.62 um of well around it (NW.e1)
     drawing.box("NWell", outer[0] - MARGIN, bottom - MARGIN, outer[1] + MARGIN, top + MARGIN)
     thick_oxide(drawing, outer[0] - MARGIN, bottom - MARGIN, outer[1] + MARGIN, top + MARGIN)
 
@@ -145,7 +149,7 @@ def draw_array(drawing, x0, y0):
     pb = (gap + 900, gap + 5100, right + 12000)
 
     buses = {key: x for key, x in buses.items() if key in lowest}
-    return {"buses": buses, "lowest": lowest, "top": top + MARGIN, "bottom": bottom - MARGIN, "pb": pb,
+    return {"buses": buses, "lowest": lowest, "top": top + MARGIN, "pb": pb,
             "sheet": (right, top - 1000, right + UNIT_ACTIVE, top), "right": outer[1] + MARGIN}
 
 
@@ -228,10 +232,9 @@ def draw(path):
     below = list(reversed(BITS))
     base = array["top"] + 2 * CLEAR + TAP + len(below) * (TRACK + TRACK_SPACE) + 900 + CLEAR
     tracks, ties, _ = place_row(drawing, [("VDDA", steering)], 9000, base, ["TRIMA", "TRIMB", "VSS"] + gates, below)
-    steer_well = ties[0][1] - WELL
-    drawing.box("NWell", 9000 - WELL, array["top"] - WELL, ties[0][4] + WELL, steer_well + WELL)
+    drawing.box("NWell", 9000 - WELL, array["top"] - WELL, ties[0][4] + WELL, ties[0][1])
 
-    # bus tracks reach both bus sets
+    # bus tracks reach both bus sets; the array's vdda and the row's tie go to the channel
     for (column, net), x in array["buses"].items():
         t1, t2 = tracks[net][:2]
         drawing.box("Metal2", x, array["lowest"][(column, net)], x + BUS, t2)

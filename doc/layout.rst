@@ -75,19 +75,37 @@ switched net runs beside C, D, MA or MB.
      - right of the OTA's input zone, below the comparator
      - left, facing the OTA's input zone (PB, TRIMA, TRIMB); TN0 to TN5, CENN,
        CALN and CLKN on the right towards the logic; CALH, CALHB and LCLK on top
-     - the 127 binary units and the centring unit in one common-centroid array
+     - the 63 binary units and the centring unit in one common-centroid array
        with a ring of dummies, each bit's units spread over the array; the
        steering pairs in one row beside it; the seven level shifters and the
        CAL and latch-clock drivers apart, at the logic edge
 
 The mirror carries the pin currents, about 2·|I| a channel, so VDDA and VSS
 enter it on trunks at least 5 um wide, and the emitter return of D2 and D3
-keeps its own trunk on the quad's axis. Every NMOS of a new block lies within
-20 um of a substrate tie (LU.b), with a ptap strip along each NMOS row as in
-the OTA. Every n-well has an n+ tie along each PMOS row. Wide supply metal is
-kept clear of its neighbours by the wide-metal spacing rules (0.6 um where
-width and run pass 10 um), and ``layout/kit_rules.py`` measures both on every
-drawn cell.
+keeps its own 5 um trunk on the quad's axis. VDDA and VSS of the blocks meet in
+a star at the core's pins, and the quad's return joins only there. Every part
+of every N+ area of a new block lies within 20 um of a substrate tie (LU.b),
+with ptap strips along both long sides of each NMOS row, and every P+ area
+within 20 um of an n-well tie (LU.a). The NMOS switches whose drains are the
+pins IIN1 to IIN3 sit at the mirror's outer edge, each group in a closed ptap
+ring, so that a pin pulled below VSS injects into the ring and not into a
+PMOS well. Wide supply metal is kept clear of its neighbours by the kit's
+wide-metal spacing rules: 0.22 um on Metal1 wider than 0.3 um and 0.24 um on
+Metal2 to Metal5 wider than 0.39 um over any run, 0.6 um where width and run
+pass 10 um, and 5 um on TopMetal2 wider than 5 um over 50 um. The kit's deck
+checks every tier, and ``layout/kit_rules.py`` measures LU.b and the two wide
+tiers on every drawn cell.
+
+C and D carry stack current, so a wire's resistance between the OTA's gate and
+a diode adds to that stack. The mirror's C wire and the OTA's C wire meet on
+the quad's C trunk at its port edge, so the OTA senses C where the current
+enters the quad. D carries Iout from M0 to the quad and the OTA's gate taps it
+at the OTA's port edge, so the 40 um between the two port edges is drawn on
+TopMetal1 10 um wide (about 0.07 ohm, 11 uV or 0.04% of gain at 200 uA against
+the 50 uA of calibration). The sinks at MA and MB land on the quad's own
+trunks. CALH and CALHB run from the trim DAC below the follower to the mirror,
+with VSS on both sides, not across the OTA beside G or K, and IOUT leaves M0o
+straight for a pin at the top edge, away from G, D and K.
 
 .. list-table:: Wire estimates between the drawn blocks (``cells/mdiv_analog.spice``)
    :header-rows: 1
@@ -101,9 +119,9 @@ drawn cell.
      - 200 um
      - 25 fF
    * - D
-     - quad's port edge to the OTA's port edge
+     - quad's port edge to the OTA's port edge, TopMetal1 10 um wide
      - 40 um
-     - 5 fF
+     - 5 fF and 0.07 ohm
    * - TRIMA, TRIMB
      - trim DAC's port edge to the OTA's input zone, side by side
      - 80 um
@@ -119,7 +137,7 @@ drawn cell.
    * - K
      - mirror's Iref sink across the OTA's top to the comparator
      - 350 um
-     - 40 fF
+     - 45 fF
    * - G, CALH, CALHB
      - inside the OTA, and the trim DAC to the mirror's switches
      - as before

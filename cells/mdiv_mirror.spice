@@ -92,51 +92,32 @@ xr36 R3 R3 VSS VSS sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * reference channel. xmr, xmk, xmv and xqr, xqr1 to xqr3 are uncalibrated copies, drawn as an
 * nmos and a pmos matched group of 720 um2 a device at w/l 10 (gm/id about 6 nmos, 3 pmos at
-* 50 ua); at 360 um2 the k sink's copy error set the worst mismatch sample at every corner
+* 50 ua); at 360 um2 the k sink's copy error set the worst mismatch sample at every corner.
+* each has four fingers of 21.25 um, drawn as two units of two fingers mirrored about its group's middle
 xcr IREF VCN AR VSS sg13_hv_nmos w=80u l=1u ng=8 as=24p ad=24p ps=161u pd=161u
-xmr AR IREF VSS VSS sg13_hv_nmos w=85u l=8.5u ng=5 as=25.5p ad=25.5p ps=171u pd=171u
+xmr AR IREF VSS VSS sg13_hv_nmos w=85u l=8.5u ng=4 as=25.5p ad=25.5p ps=171u pd=171u
 
 * reference cascodes switch: vcn during calibration, vss after
 xgk1 GK CALH VCN VSS sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xgk2 GK CALHB VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * iref sink at k
-xmk BK IREF VSS VSS sg13_hv_nmos w=85u l=8.5u ng=5 as=25.5p ad=25.5p ps=171u pd=171u
+xmk BK IREF VSS VSS sg13_hv_nmos w=85u l=8.5u ng=4 as=25.5p ad=25.5p ps=171u pd=171u
 xck K GK BK VSS sg13_hv_nmos w=80u l=1u ng=8 as=24p ad=24p ps=161u pd=161u
 
 * iref conversion to pmos, pulled off after calibration
-xmv BV IREF VSS VSS sg13_hv_nmos w=85u l=8.5u ng=5 as=25.5p ad=25.5p ps=171u pd=171u
+xmv BV IREF VSS VSS sg13_hv_nmos w=85u l=8.5u ng=4 as=25.5p ad=25.5p ps=171u pd=171u
 xcv ZR GK BV VSS sg13_hv_nmos w=80u l=1u ng=8 as=24p ad=24p ps=161u pd=161u
-xqr ER ZR VDDA VDDA sg13_hv_pmos w=85u l=8.5u ng=5 as=25.5p ad=25.5p ps=171u pd=171u
+xqr ER ZR VDDA VDDA sg13_hv_pmos w=85u l=8.5u ng=4 as=25.5p ad=25.5p ps=171u pd=171u
 xpr ZR VCP ER VDDA sg13_hv_pmos w=100u l=0.5u ng=10 as=30p ad=30p ps=210u pd=210u
 xoff ZR CALH VDDA VDDA sg13_hv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * iref copies into the three input diodes
-xqr1 ER1 ZR VDDA VDDA sg13_hv_pmos w=85u l=8.5u ng=5 as=25.5p ad=25.5p ps=171u pd=171u
+xqr1 ER1 ZR VDDA VDDA sg13_hv_pmos w=85u l=8.5u ng=4 as=25.5p ad=25.5p ps=171u pd=171u
 xpr1 X1 VCP ER1 VDDA sg13_hv_pmos w=100u l=0.5u ng=10 as=30p ad=30p ps=210u pd=210u
-xqr2 ER2 ZR VDDA VDDA sg13_hv_pmos w=85u l=8.5u ng=5 as=25.5p ad=25.5p ps=171u pd=171u
+xqr2 ER2 ZR VDDA VDDA sg13_hv_pmos w=85u l=8.5u ng=4 as=25.5p ad=25.5p ps=171u pd=171u
 xpr2 X2 VCP ER2 VDDA sg13_hv_pmos w=100u l=0.5u ng=10 as=30p ad=30p ps=210u pd=210u
-xqr3 ER3 ZR VDDA VDDA sg13_hv_pmos w=85u l=8.5u ng=5 as=25.5p ad=25.5p ps=171u pd=171u
+xqr3 ER3 ZR VDDA VDDA sg13_hv_pmos w=85u l=8.5u ng=4 as=25.5p ad=25.5p ps=171u pd=171u
 xpr3 X3 VCP ER3 VDDA sg13_hv_pmos w=100u l=0.5u ng=10 as=30p ad=30p ps=210u pd=210u
 
-* wire estimates
-cwx1 X1 VSS 40f
-cwx2 X2 VSS 40f
-cwx3 X3 VSS 40f
-cwz1 Z1 VSS 40f
-cwz2 Z2 VSS 40f
-cwz3 Z3 VSS 40f
-cwn1 VN1 VSS 20f
-cwn2 VN2 VSS 20f
-cwn3 VN3 VSS 20f
-cwp1 VP1 VSS 20f
-cwp2 VP2 VSS 20f
-cwp3 VP3 VSS 20f
-cwh1 H1 VSS 20f
-cwh2 H2 VSS 20f
-cwh3 H3 VSS 20f
-cwr1 R1 VSS 20f
-cwr2 R2 VSS 20f
-cwr3 R3 VSS 20f
-cwk K VSS 60f
 .ends

@@ -2,8 +2,9 @@ Layout
 ======
 
 The core of cusp-mdiv is drawn by klayout.db scripts in ``layout/`` from the
-kit's PCells: the diode quad (``mdiv_quad``) and the OTA with its output devices
-(``mdiv_ota``). The other blocks stay schematics with wire estimates. The GDS is
+kit's PCells: the diode quad (``mdiv_quad``), the OTA with its output devices
+(``mdiv_ota``) and the input mirrors (``mdiv_mirror``). The other blocks stay
+schematics with wire estimates. The GDS is
 built by ``make layout`` into ``build/gds`` and is not kept in the repository.
 
 Floorplan of the analog part
@@ -340,3 +341,94 @@ stage's high-impedance node.
      - 49,891 um²
    * - output group to the port edge
      - 169 um
+
+Input mirrors
+-------------
+
+``layout/mdiv_mirror.py`` draws the three input channels, the reference
+channel, the bias and the cascode replicas as eight rows of kit PCells, wired
+in the manner of the OTA: a Metal3 track per net above and below each row,
+Metal2 risers from the devices and vertical Metal4 spines for nets that join
+more than one track. The port edge is the right edge. The pins IIN1 to IIN3,
+IREF and IBIAS are Metal3 tracks carried to the left edge.
+
+.. image:: mdiv_mirror.png
+   :width: 50%
+
+The four channel rows hold the three channels as columns 80 um apart, each
+channel a translated copy of the first, so their ratio errors track. A
+channel's own nets (X, Y, B, Z, F, VN, VP, H and R with the channel's number)
+have their spines in lanes at the right side of its column, and in the channel
+rows the three channels share the height of each such track. The nets that
+leave a channel (the pin, the output, MA, CALH, CALHB and VCP) have tracks of
+their own across the row. The spines of the other shared nets stand in a
+channel between the rows and the supply trunks.
+
+.. list-table:: Mirror rows, from the bottom
+   :header-rows: 1
+
+   * - Row
+     - Devices
+     - Bulk
+   * - reference cascodes and NMOS bias
+     - xcr, xck, xcv, xgk1, xgk2, then xb0, xbpb, xbn1, xbn2, xfa1 to xfa4 as one
+       16u/2u device of four fingers, xbvn, xbcg and xbcq
+     - substrate
+   * - NMOS reference copies
+     - xmr, xmk and xmv as 42.5u/8.5u units of two fingers in the order
+       xmr, xmk, xmv, xmv, xmk, xmr, with a dummy unit at each end
+     - substrate
+   * - channel inputs
+     - per channel xs11, xs12, xd1, xc12, xr11, xr15 and xr16
+     - substrate
+   * - NMOS channel group
+     - per channel xm11, xm12 (20u/2u) and xm13 (18u/2u) as units of two fingers
+       in the order xm11, xm12, xm13, xm13, xm12, xm11, with a 10u/2u dummy at
+       each end; channels 2 and 3 have a dummy of xm13's size in its place
+     - substrate
+   * - PMOS channel group
+     - per channel xq11 and xq12 as 50u/1u units of five fingers in the order
+       xq11, xq12, xq12, xq11, with a 10u/1u dummy at each end
+     - VDDA well
+   * - channel outputs
+     - per channel xp12, xr12, xr13 and xr14
+     - VDDA well
+   * - PMOS reference copies
+     - xqr, xqr1, xqr2 and xqr3 as 42.5u/8.5u units of two fingers in the order
+       xqr, xqr1, xqr2, xqr3, xqr3, xqr2, xqr1, xqr, with a dummy unit at each end
+     - VDDA well
+   * - reference cascodes and PMOS bias
+     - xpr, xpr1 to xpr3, xoff, then xbp0, xbp1, xbvp, xbp2, xbp3 and xbks
+     - VDDA well
+
+Every device of a matched group is split into two equal units placed
+mirror-symmetric about the middle of its row, so a linear gradient along the
+row moves the devices of the group alike. The reference copies have four
+fingers of 21.25 um in the schematic, since two units a device need an even
+finger count. Units of one 42.5 um finger would leave the middle of a finger
+more than 20 um from the row's ties. Total W and L are those of the design. The
+dummies have every terminal on their bulk, so LVS drops them.
+
+Each row lies between two 2 um tie strips under its bulk tracks, a ptap1 along
+the NMOS rows and an own n+ strip along the PMOS rows, so every NMOS lies within
+20 um of a substrate tie (LU.b). The bias and cascode devices have rows of
+their own, because their tracks beside a reference group would push the
+middle of its 21.25 um fingers beyond that distance. VDDA and VSS enter on
+6 um Metal4 trunks along the right edge, labelled at the bottom, and the tie
+tracks of every row run to them.
+
+.. list-table:: Drawn mirrors
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - size
+     - 276.4 um by 291.1 um
+   * - area (sign-off figure mdiv_mirror.area_um2)
+     - 80,460 um²
+   * - channel column pitch
+     - 80 um
+   * - supply trunks
+     - 6 um, Metal4, full height
+   * - tie strips
+     - 2 um, both sides of every row

@@ -423,9 +423,9 @@ tracks of every row run to them.
    * - Item
      - Value
    * - size
-     - 276.4 um by 291.1 um
+     - 276.4 um by 281.2 um
    * - area (sign-off figure mdiv_mirror.area_um2)
-     - 80,460 um²
+     - 77,724 um²
    * - channel column pitch
      - 80 um
    * - supply trunks

@@ -162,10 +162,10 @@ def plan():
         for _, items in groups:
             for item in items:
                 down, up = sides(item)
-                below += [level(net, shared) for net in down
-                          if net != bulk and level(net, shared) not in below]
-                above += [level(net, shared) for net in up
-                          if net != bulk and level(net, shared) not in above]
+                for nets, keys in ((down, below), (up, above)):
+                    for net in nets:
+                        if net != bulk and level(net, shared) not in keys:
+                            keys.append(level(net, shared))
         row = {"bulk": bulk, "groups": groups, "shared": shared, "base": y, "tracks": {}}
         row["tracks"][("down", bulk)] = (y, y + TAP)
         y += TAP + CLEAR

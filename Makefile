@@ -95,6 +95,7 @@ review: rtl
 	done
 	$(EXTRA) step --corner fast_hot | tee -a build/review.txt
 	$(EXTRA) mismatch_ratio --corner typical --samples 30 | tee -a build/review.txt
+	$(EXTRA) copy_ratios --corner typical --samples 30 --schematic | tee -a build/review.txt
 
 # the mismatch bench away from the typical corner, 30 samples each, summaries in build/mismatch.txt
 mismatch_corners: build

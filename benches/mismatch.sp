@@ -12,7 +12,7 @@ ii3 0 n3 pwl(0 100u 20.2u 100u 20.7u 17u)
 
 .control
 set num_threads=1
-save vm1#branch vm2#branch vm3#branch vmo#branch vmr#branch done vddl t0 t1 t2 t3 t4 t5 @n.xdut.xanalog.xmirror.xqr1.nsg13_hv_pmos[ids] @n.xdut.xanalog.xmirror.xqr2.nsg13_hv_pmos[ids] @n.xdut.xanalog.xmirror.xqr3.nsg13_hv_pmos[ids] @n.xdut.xanalog.xmirror.xmk.nsg13_hv_nmos[ids] v.xdut.xanalog.vfa#branch v.xdut.xanalog.vfb#branch
+save vm1#branch vm2#branch vm3#branch vmo#branch vmr#branch done vddl t0 t1 t2 t3 t4 t5 v.xdut.xanalog.vfa#branch v.xdut.xanalog.vfb#branch
 * at most 5 ns a step: with 10 ns, mismatch samples still stopped at clock edges on the extracted quad
 tran 20n 26u 0 5n
 let err = 100*(i(vmo)*i(vm3)/(i(vm1)*i(vm2)) - 1)
@@ -44,15 +44,5 @@ end
 echo "final_code = $&final_code"
 echo "code_margin = $&code_margin"
 
-* uncalibrated reference copies against the iref pin, inputs on the reference
-let iref = abs(i(vmr))
-let ratio1 = abs(@n.xdut.xanalog.xmirror.xqr1.nsg13_hv_pmos[ids])/iref
-let ratio2 = abs(@n.xdut.xanalog.xmirror.xqr2.nsg13_hv_pmos[ids])/iref
-let ratio3 = abs(@n.xdut.xanalog.xmirror.xqr3.nsg13_hv_pmos[ids])/iref
-let ratiok = abs(@n.xdut.xanalog.xmirror.xmk.nsg13_hv_nmos[ids])/iref
-meas tran copy_ratio_1 avg ratio1 from=14u to=15u
-meas tran copy_ratio_2 avg ratio2 from=14u to=15u
-meas tran copy_ratio_3 avg ratio3 from=14u to=15u
-meas tran copy_ratio_k avg ratiok from=14u to=15u
 .endc
 .end

@@ -65,7 +65,8 @@ fi
 [ "$(figure model cal_done)" = 1 ] || { echo "model: the model's calibration did not finish" >&2; exit 1; }
 
 # both at the gain bench's points with the transistors' code held
-simulate_at_code model_points "$code_transistors"
+held_nodeset "$code_transistors"
+simulate_at_code model_points "$code_transistors" nodeset.inc
 python3 benches/model_points.py write "$work/model_points.log" "$work/points.txt"
 iverilog -g2012 -o "$work/points.vvp" model/mdiv_analog.sv benches/model_points_tb.sv
 (cd "$work" && vvp -n points.vvp "+code=$code_transistors" > model_points_tb.log 2>&1) || {

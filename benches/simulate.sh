@@ -21,14 +21,24 @@ hold_code() {
     exit 1
   fi
 
-  simulate_at_code "$deck" "$code"
+  held_nodeset "$code"
+  simulate_at_code "$deck" "$code" nodeset.inc
   echo "trim_code = $code"
 }
 
-# a held-code deck composed with the code given in place of code=32
+# a held-code deck composed with the code given in place of code=32, and a nodeset file if named
 simulate_at_code() {
+  local extra=""
+  [ -n "${3:-}" ] && extra="\n.include $3"
   python3 benches/compose.py "benches/$1.sp" "$SIGNOFF_DIR/$1.sp"
-  sed -i "s|^\.param code=32$|.param code=$2|" "$SIGNOFF_DIR/$1.sp"
+  sed -i "s|^\.param code=32$|.param code=$2$extra|" "$SIGNOFF_DIR/$1.sp"
   grep -q "^\.param code=$2$" "$SIGNOFF_DIR/$1.sp"
   simulate "$1"
+}
+
+# the held code's operating point at 100 ua as a nodeset: from it each held-code point converges
+# without gmin stepping, about three times faster, to the same solution
+held_nodeset() {
+  simulate_at_code held_nodes "$1"
+  python3 benches/nodeset.py "$SIGNOFF_DIR/nodes.txt" "$SIGNOFF_DIR/nodeset.inc"
 }

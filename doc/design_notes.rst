@@ -288,10 +288,12 @@ The mismatch benches now use gmin = 1e-11, which costs no run time, while the
 other whole-circuit benches keep the default.
 
 With the 60 uA second stage the stalls came back, each at a rising clock edge
-during calibration, about 1.5 ns into the edge, always naming the first D1 unit,
-and each with ngspice's message that the self-heating temperature limiter
-received a NaN. The cause inside the solver was not found. Runs that stopped,
-and the settings that let each through:
+during calibration, about 1.5 ns into the edge, naming a quad unit. The unit
+named is arbitrary (other runs named a D3 unit), and ngspice's message that the
+self-heating temperature limiter received a NaN is printed once, at the
+operating point, so it says nothing of the stall. Runs that stopped, and the
+settings that let each through (the cause and its removal are in "Clock edges
+drawn point by point"):
 
 .. list-table:: Clock-edge stalls and the settings tried (extracted quad and OTA)
    :header-rows: 1
@@ -321,10 +323,10 @@ and the settings that let each through:
      - 5 ns; gmin 0.1 nS; trapezoidal integration
      - maxord 2
 
-The 5 ns limit is the only setting that let through every run it was tried on
-(all of these but the faulted cal). Every
-whole-circuit transient now runs with a step of at most 5 ns, gmin of 10 pS and
-abstol of 10 pA; a 5 ns step costs about twice the run time of 10 ns.
+The 5 ns limit let through every run it was tried on (all of these but the
+faulted cal), and every whole-circuit transient keeps a step of at most 5 ns,
+gmin of 10 pS and abstol of 10 pA. It made the stall rarer and did not remove
+it.
 
 OTA offset held by the first-stage load
 ---------------------------------------
@@ -681,3 +683,53 @@ mismatch bench.
        100 uA in the same samples), within the 4% limit in each. Sample 13
        stopped at the 3.5 us clock edge, still in reset, with the clock-edge
        stall (5 ns step, gmin and abstol); it has no figure
+
+Clock edges drawn point by point
+--------------------------------
+
+Every stall that outlived the 5 ns step was at −40 C and at a clock edge. At
+each edge the first step of about 1.2 to 1.6 ns that crosses the logic
+threshold and the clock gate's switching point fails to converge and is cut by
+eight; the stall is that routine failure going one step further. The kit's
+npn13G2 is VBIC with self-heating, and once a Newton iterate is NaN, ngspice's
+VBIC code reads it back on every retry (its temperature limiter resets a NaN
+only the first time), so the step collapses whatever the settings. With
+self-heating off, as a diagnosis only, the ss_bcs run completes.
+
+A likely mechanism was that the thermal node swings by up to the limiter's
+100 K an iteration within the failed step and reaches absolute zero from
+233 K. It was tested and rejected. In a diagnosis copy of the kit's HBT card
+with every thermal capacitance raised a thousandfold, so that the thermal node
+moves by well under a kelvin in a nanosecond step, the cal deck at ss_bcs with
+the pulse clock stopped at the same instant as with the kit's card (11.5021 us,
+6.25e-21 s step, naming the same quad unit). Which term goes NaN inside the
+self-heating equations was not found; that needs an instrumented ngspice, which
+was not built.
+
+The trigger is removed instead: every bench clock is a PWL with a point every
+0.5 ns through each 5 ns edge, repeated each period with ``r=``, so that
+ngspice sets a breakpoint at each point and no step jumps across the switching
+points. The waveform is the same as the pulse's to 2e-13 V. The runs that had
+stopped, each run again after the change:
+
+.. list-table:: Runs that stopped at a clock edge, with the pulse clock and the PWL clock
+   :header-rows: 1
+
+   * - Run
+     - Pulse clock
+     - PWL clock
+   * - cal bench at ss_bcs, mirror and trim DAC schematics
+     - stopped at 11.5021 us (with the reference copies at 720 um²; at
+       6.00186 us before)
+     - through, Iout 0.539% from Iref (``make stalls``)
+   * - Iin1 a 100 kHz sine from 0 to 200 uA, Iin2/Iin3 = 0.45 at Iin3 =
+       100 uA, after calibration, slow_cold (benches/sine_zero.sp)
+     - stopped at 11.5 us
+     - through to 24 us, CAL_DONE high (``make stalls``)
+   * - 30 mismatch samples at slow_cold (samples 19 and 26 had stopped)
+     - 28 of 30
+     - 30 of 30 through, sigma after calibration 0.665% (mirror and trim DAC
+       schematics, reference copies at 720 um²)
+   * - cal bench at typical
+     - 0.34256%, 101 s
+     - 0.34257%, 113 s

@@ -7,7 +7,11 @@ to 15). The review of the first landing on the schematic gave rows 16 to 27,
 and an independent review of the core's floorplan, given only the
 specification, the architecture and the floorplan, gave rows 28 to 32. Rows 33
 to 39 came up while the drawn OTA's rows were closed, and rows 40 to 44 while
-the model, the PFC run and the logic's flow were built. Each row gives the failing case, its severity, the fix and the run that
+the model, the PFC run and the logic's flow were built. Rows 45 to 49 and 54
+to 55 come from the review of the drawn core, the model and the datasheet, and
+rows 50 to 53 from the plan of the four-quadrant variant. An independent review
+of the whole analog floorplan, given only the specification, the architecture
+and the floorplan, gave rows 56 to 60. Each row gives the failing case, its severity, the fix and the run that
 covers it. Figures are from the schematic at the typical corner unless a corner
 is named, after calibration, made by ``signoff sim signoff/mdiv.toml BENCH``
 with the bench named. From row 16 on, "extracted" marks a figure with the quad and the OTA drawn
@@ -381,3 +385,145 @@ and extracted. Every run named here exists.
        flip-flop to flip-flop path
      - None
      - flow bench
+   * - 45
+     - The datasheet's error maps before and after calibration are the same
+     - The nominal circuit has no offset, so its calibration ends at code 32,
+       the mid code that the maps before calibration hold; the six maps paired
+       up identically (typical 0.72%, slow_cold 0.96%, fast_hot 0.64% both
+       ways)
+     - the datasheet's main claim was not shown
+     - Maps before and after calibration for two fixed-seed mismatch samples,
+       the one with the largest untrimmed error and one near the median, each
+       with its code, beside the nominal maps after calibration at the three
+       corners
+     - make datasheet (make maps), seeds in the Makefile, checked against the
+       sign-off run's mismatch samples by scripts/datasheet.py
+   * - 46
+     - The model is compared with the transistors at one point
+     - model_agreement is taken at 100 uA and code 32, while the PFC half-cycle
+       uses the model from 5 to 200 uA, where the channel tables are
+       interpolated in ln(I) between six currents
+     - the PFC figure rested on an unchecked range
+     - The model bench also holds the transistors' code over the gain bench's
+       points from Iin1 = 5 uA up and runs the model at the same points and
+       code; project row model_points, at most 0.5%. It does not reach a
+       decision near a code boundary (row 41), which the logic bench covers
+     - model bench, row model_points: 0.227% at typical with the mirror and
+       trim DAC schematics, largest at (20, 60, 200) uA
+   * - 47
+     - The clock-edge stall was unexplained, and the notes blamed the wrong
+       thing
+     - The cal deck at ss_bcs stopped at a clock edge with a 6.25e-21 s step;
+       every quad unit read NaN after the stop. The notes named the first D1
+       unit and the self-heating limiter's NaN message, which is printed once
+       at the operating point. A transient with the thd bench's set-up and
+       Iin1 from 0 to 200 uA stopped at the 11.5 us edge at slow_cold, and 2 of
+       30 mismatch samples at slow_cold stopped at the 9.5 us edge
+     - any change to the core or a new bench could make CI fail by chance
+     - The thermal-node mechanism (the node swinging to absolute zero within a
+       failed step) was tested and rejected: with the HBT card's thermal
+       capacitance raised a thousandfold in a diagnosis copy, the run stopped at
+       the same instant. The trigger is removed at its cause: every bench clock
+       is a PWL with a point every 0.5 ns through each 5 ns edge, so no step
+       jumps across the switching points. Design notes corrected
+     - make stalls (cal at ss_bcs 0.539%, the zero-crossing sine at slow_cold
+       through to 24 us), make mismatch_corners (30 samples at slow_cold);
+       cal at typical 0.34257% against 0.34256% with the pulse clock
+   * - 48
+     - No wire estimate between drawn blocks at C, D, TRIMA and TRIMB
+     - mdiv_analog held estimates for G, K and the CAL lines only
+     - the loop and trim rows ran on less capacitance than the chip has
+     - 25 fF on C, 5 fF on D, 10 fF on TRIMA and TRIMB from the floorplan's
+       distances; with the follower, mirror and trim DAC drawn, their own
+       inter-block nets (MA, MB, K2, K3, COL2, COL3, LCLK) moved into the
+       analog top as well
+     - loop, cal, trim and settle benches on every later run
+   * - 49
+     - CI was at its time aim with two blocks extracted
+     - A clean clone took 29.2 minutes on 8 cores and about 177 CPU-minutes
+       summed over the run folders (mismatch 57, gain 26, model 17, thd 12,
+       follower 12, pfc 11, the channel_cascode fault 11); four more
+       extracted blocks add to each
+     - a 2-core machine would come close to CI's two hours
+     - Each bench's time recorded before and after; the held-code points
+       start from a nodeset of the held code's own operating point; the
+       channel_cascode fault is judged on the mirror alone
+     - .ci/run on a clean clone, times in the design notes
+   * - 50 to 53
+     - Findings on the plan of the four-quadrant variant (supply budget of the
+       rectifiers, sign asymmetry, IOUT sink range, dead-zone crossing)
+     - as the review states them
+     - for the variant only
+     - Not built yet: the variant is work beyond the specification and has no
+       configuration of its own yet
+     - none yet
+   * - 54
+     - ``make`` failed on a fresh clone
+     - In a clean clone ``make`` stopped after 1 s with "layout of mdiv_quad:
+       there is no file build/gds/mdiv_quad.gds", because ``all`` built the
+       logic only; CI built with ``make rtl layout`` and passed
+     - the README's main command failed for every new user
+     - ``all`` and ``check`` depend on one target, ``build`` (the logic and
+       every drawn block), and ``.ci/run`` builds through it
+     - ``make`` in a clean clone
+   * - 55
+     - Mismatch away from typical was not recorded, and one sample was the
+       worst at every corner
+     - Outside CI: sigma after calibration 0.83% at slow_cold (28 samples),
+       0.63% at fast_hot; sample 21 the worst at every corner (−2.15% at
+       slow_cold, copy ratios 1.0028, 1.0021, 0.9992 and K 0.9945)
+     - a 3-sigma part near 2.5% at −40 C before any gain point's own error
+     - ``make mismatch_corners`` runs 30 samples at slow_cold and fast_hot.
+       The reference copies (xmr, xmk, xmv, xqr, xqr1 to xqr3), whose K-sink
+       copy set sample 21, went from 360 to 720 um² each at W/L 10
+     - make mismatch_corners, recorded in the design notes
+   * - 56
+     - No Kelvin sense at C and D
+     - Resistance between an OTA gate tap and a diode carries stack current:
+       20 ohm on D at 150 uA above the calibration current is 3 mV, about 12%
+       of gain; the estimates held capacitance only
+     - high, had the wiring been drawn that way
+     - The mirror's and the OTA's C wires meet on the quad's C trunk, so C is
+       sensed where its current enters. The OTA's gate taps D at its own port
+       edge, and the 40 um to the quad is TopMetal1 10 um wide, 0.07 ohm in
+       the analog top (0.04% at 200 uA); the MA and MB sinks land on the quad's
+       trunks
+     - gain bench with rwd in cells/mdiv_analog.spice
+   * - 57
+     - LU.b counts every part of every N+ area, and pin-connected drains are
+       unguarded
+     - A finger's far end more than 20 um from a one-sided tie; the switches
+       whose drains are IIN1 to IIN3 next to PMOS rows
+     - medium
+     - Ptap strips on both long sides of every NMOS row of the new blocks;
+       the kit deck's LU.a and LU.b and kit_rules.py pass on every drawn cell.
+       No closed guard ring: the pins are on-chip nets from the controller's
+       current sources, not pads
+     - make layout (kit_rules.py), drc in signoff/mdiv_core.toml
+   * - 58
+     - The floorplan quoted one spacing tier of the wide-metal rules
+     - 0.22 um on Metal1 and 0.24 um on Metal2 to Metal5 apply to wide metal
+       over any run; the OTA's output group and the D2/D3 return had no width
+     - low
+     - Every tier written into the floorplan; the D2/D3 return 5 um, VDDA and
+       VSS in a star at the core's pins. The kit deck checks every tier
+     - drc in signoff/mdiv_core.toml
+   * - 59
+     - The trim array's unit count in the floorplan was wrong
+     - The floorplan said 127 binary units; the DAC has 63 binary units and a
+       centring unit of one. The centring unit is half an LSB because each bit
+       steers its units from one side of the load to the other, so a step of
+       the difference is two units, while the centring unit is dumped when off
+     - low, the text only
+     - Floorplan corrected; the trim DAC's own row trim_dac_centre holds the
+       centring step at 0.25 to 0.75 LSB
+     - trim_dac bench in signoff/mdiv_core.toml: 0.500 LSB at every corner
+   * - 60
+     - Routes across the column were not planned, and K's estimate was low
+     - CALH and CALHB switch 3.3 V past C, D, MA, MB, K and G; IOUT carries
+       the PFC's ripple; K at 350 um is 42 fF by the plan's own figure, written
+       40 fF
+     - low
+     - CALH and CALHB run below the follower with VSS on both sides, IOUT goes
+       from M0o straight to a top-edge pin; K's estimate is 45 fF
+     - floorplan in doc/layout.rst, cells/mdiv_analog.spice

@@ -182,9 +182,13 @@ model with the corner's parameters, after calibration:
 
 The planted fault ``channel_cascode`` puts channel 1's NMOS cascode gate on the
 fixed cascode level VCN instead of its replica level VN1. The copy then leaves
-saturation at high current, the model's ratio at 200 uA falls by 8.4% at
-slow_cold, and the PFC error reaches 7.6 to 9.0% over the three corners, so the
-fault fails the pfc_half_cycle row (sign-off run, faults).
+saturation at high current. With the mirror a schematic the model's ratio at
+200 uA fell by 8.4% at slow_cold and the PFC error reached 7.6 to 9.0% over the
+three corners. The fault is now drawn into the mirror's layout as well as its
+netlist and is judged on the mirror alone, where the channel ratio moves by
+7.9 to 9.5% over the three corners against the 0.5% of the mirror_ratio row
+(``signoff sim signoff/mdiv_core.toml mirror`` on the faulted drawing), a run
+of seconds instead of three PFC runs.
 
 Logic bench
 -----------

@@ -16,12 +16,4 @@ xcca COL2 VSS cap_cmim w=30u l=30u
 xccb COL3 VSS cap_cmim w=30u l=30u
 xcfa MA GA cap_cmim w=30u l=30u
 xcfb MB GB cap_cmim w=30u l=30u
-
-* wire estimates from the quad's port edge
-cwma MA VSS 40f
-cwmb MB VSS 40f
-cwk2 K2 VSS 40f
-cwk3 K3 VSS 40f
-cwcol2 COL2 VSS 20f
-cwcol3 COL3 VSS 20f
 .ends

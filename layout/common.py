@@ -1,7 +1,7 @@
 import klayout.db as db
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
     "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
@@ -73,9 +73,10 @@ class Drawing:
         for position in range(first + 1, last, 2):
             self.vias(STACK[position], x1, y1, x2, y2)
 
-    def mos(self, kind, w, l, ng, x, y):
+    def mos(self, kind, w, l, ng, x, y, gate="left"):
         """A PCell transistor with its fingers joined: sources on a Metal2 bar below, drains on a
-        Metal2 bar above, gates on a poly bar above the channel brought out on Metal2 to the left."""
+        Metal2 bar above, gates on a poly bar above the channel brought out on Metal2 to the left
+        (or to the right, for the mirror image of a device)."""
         cell = self.pcell(kind, {"w": w, "l": l, "ng": str(ng)}, x, y)
         metal1 = self.layout.layer(*LAYERS["Metal1"])
         poly = self.layout.layer(*LAYERS["GatPoly"])
@@ -108,8 +109,8 @@ class Drawing:
         gate_left, gate_right = x + gates[0].left, x + gates[-1].right
         self.box("GatPoly", gate_left, y + height + 180, gate_right, y + height + 680)
         self.vias("Cont", gate_left, y + height + 180, gate_right, y + height + 680, inset_x=70, inset_y=170)
-        pin_left = left - 1200
-        self.box("Metal1", pin_left, y + height + 300, gate_right, y + height + 560)
+        pin_left = left - 1200 if gate == "left" else right + 600
+        self.box("Metal1", min(pin_left, gate_left), y + height + 300, max(pin_left + 600, gate_right), y + height + 560)
         self.box("Metal2", pin_left, y + height + 300, pin_left + 600, y + height + 560)
         self.vias("Via1", pin_left, y + height + 300, pin_left + 600, y + height + 560, inset_x=50, inset_y=25)
         pins["g"] = (pin_left, y + height + 300, pin_left + 600, y + height + 560)

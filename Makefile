@@ -46,7 +46,7 @@ build/corners/%.sp: Makefile
 
 # the drawn core; its gds is built, never kept
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-DRAWN := mdiv_quad mdiv_ota mdiv_follow
+DRAWN := mdiv_quad mdiv_ota mdiv_follow mdiv_cmp
 
 layout: $(DRAWN:%=build/gds/%.gds)
 	for cell in $(DRAWN); do python3 layout/kit_rules.py build/gds/$$cell.gds || exit 1; done

@@ -1,8 +1,7 @@
 .subckt mdiv_cmp VDDA VDDL VSS K KBIAS LCLK CMP
 
 * comparison resistor
-XRK K KREF VSS rppd w=0.5u l=323u $ 164 kohm keeps r_k above 150 kohm at res_bcs and 125 C, r_k*c(k) near 37 ns
-cw_kref KREF VSS 10f $ wire estimate
+XRK K KREF VSS rppd w=0.5u l=39.74u b=7 $ eight strips of 39.74 um with seven bends, 323 um in all: 164 kohm keeps r_k above 150 kohm at res_bcs and 125 C, r_k*c(k) near 37 ns
 
 * bias from kbias
 XMB KBIAS KBIAS VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ 10 uA, low vov leaves headroom for the copies
@@ -22,8 +21,6 @@ XM1 P1 K TAIL VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76
 XM2 P2 KREF TAIL VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ matches xm1
 XML1 P1 P1 VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ long l, low gm for a gain near 3
 XML2 P2 P2 VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ matches xml1
-cw_p1 P1 VSS 5f $ wire estimate
-cw_p2 P2 VSS 5f $ wire estimate
 
 * strongarm latch
 XS0 S LCLK VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ half the input pair keeps the x nodes from outrunning o1, o2
@@ -37,8 +34,6 @@ XS7 O1 LCLK VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76
 XS8 O2 LCLK VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ matches xs7
 XS9 X1 LCLK VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ reset of x nodes removes memory
 XS10 X2 LCLK VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ matches xs9
-cw_o1 O1 VSS 5f $ wire estimate
-cw_o2 O2 VSS 5f $ wire estimate
 
 * output buffers
 XIP1 D1 O1 VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ equal loads on o1, o2 whatever the latch holds
@@ -59,6 +54,5 @@ XBN2 QB Q VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2
 * down-shifter
 XD1 VDDL Q CMP VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ nmos pull-up from a vdda gate passes all of vddl, an hv pmos on 1.08 V barely turns on
 XD2 CMP QB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ pull-down, 5 ns edges are plenty
-cw_cmp CMP VSS 5f $ wire estimate
 
 .ends mdiv_cmp

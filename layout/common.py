@@ -84,7 +84,9 @@ class Drawing:
                         key=lambda box: box.left)
         gates = sorted((shape.bbox() for shape in cell.shapes(poly).each()), key=lambda box: box.left)
         height = strips[0].top
-        for index, strip in enumerate(strips):
+        # the mirror image takes its source from the rightmost strip
+        order = strips if gate == "left" else strips[::-1]
+        for index, strip in enumerate(order):
             centre = x + (strip.left + strip.right) // 2
             # a narrow finger's strip is lengthened down to the metal1 minimum area
             self.box("Metal1", centre - 120, y - max(0, 400 - height), centre + 120, y + height)
@@ -95,7 +97,7 @@ class Drawing:
                 self.box("Metal2", centre - 120, y, centre + 120, y + height + 1400)
         left = x + (strips[0].left + strips[0].right) // 2 - 120
         right = x + (strips[-1].left + strips[-1].right) // 2 + 120
-        drains = [strip for index, strip in enumerate(strips) if index % 2]
+        drains = sorted((strip for index, strip in enumerate(order) if index % 2), key=lambda box: box.left)
         drain_left = x + (drains[0].left + drains[0].right) // 2 - 120
         drain_right = x + (drains[-1].left + drains[-1].right) // 2 + 120
         pins = {

@@ -17,9 +17,9 @@ XMX VG VG VY VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 XMF VDDA VG KREF VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u $ weak inversion, about 10 kohm at kref so it adds little to r_k
 
 * preamp
-XM1 P1 K TAIL VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ weak inversion for gm, small gate on k
+XM1 P1 K TAIL VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ weak inversion for gm, small gate on k; drawn as two 2u halves about the pair's centre
 XM2 P2 KREF TAIL VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ matches xm1
-XML1 P1 P1 VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ long l, low gm for a gain near 3
+XML1 P1 P1 VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ long l, low gm for a gain near 3; drawn as two 1u halves about the pair's centre
 XML2 P2 P2 VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ matches xml1
 
 * strongarm latch

@@ -2,8 +2,9 @@ Layout
 ======
 
 The core of cusp-mdiv is drawn by klayout.db scripts in ``layout/`` from the
-kit's PCells: the diode quad (``mdiv_quad``) and the OTA with its output devices
-(``mdiv_ota``). The other blocks stay schematics with wire estimates. The GDS is
+kit's PCells: the diode quad (``mdiv_quad``), the OTA with its output devices
+(``mdiv_ota``), the quad followers (``mdiv_follow``) and the comparator
+(``mdiv_cmp``). The other blocks stay schematics with wire estimates. The GDS is
 built by ``make layout`` into ``build/gds`` and is not kept in the repository.
 
 Floorplan of the analog part
@@ -340,3 +341,125 @@ stage's high-impedance node.
      - 49,891 um²
    * - output group to the port edge
      - 169 um
+
+Quad followers
+--------------
+
+``layout/mdiv_follow.py`` draws the two followers, their collector cascodes and
+the four compensation capacitors as one row of transistors above one row of
+MIMs. The cell sits below the quad, and its top edge is the port edge.
+
+.. image:: mdiv_follow.png
+   :width: 50%
+
+Side A lies left of the quad's axis and side B is its mirror image on the
+right. Each transistor stands over its own capacitor, in the order xfa, xca,
+xcb, xfb above xcfa, xcca, xccb, xcfb. The gate pins of side A face left and
+those of side B face right, so the two sides match in every wire as well as in
+their devices. The four MIMs are alike and are tapped in the same way: the
+bottom plate by a Metal5 tab, the top plate by TopMetal1 over a Metal5 island
+beside it, each stacked down to Metal2.
+
+Drains and gates leave the row upwards to Metal3 tracks, sources downwards to
+one Metal3 track, and the capacitor plates to Metal3 tracks just above the MIMs.
+MA, K2, K3 and MB rise on Metal4 spines from the source track over their own
+device to the port edge. COL2, COL3, GA, GB and VSS run on Metal4 spines in a
+channel at the left edge, where FA, FB and CASG end on their tracks. A ptap strip
+lies along each side of the transistor row. The strips carry Metal1 only, so
+that the Metal2 risers cross them, and are taken to the VSS spine in the left
+channel. One thick-oxide region covers the row.
+
+.. list-table:: Drawn followers
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - size
+     - 139.6 um by 61.9 um
+   * - area (sign-off figure mdiv_follow.area_um2)
+     - 8,643 um²
+   * - transistors
+     - nmosHV 20u/0.6u as four fingers of 5 um, 33 um apart
+   * - capacitors
+     - cap_cmim 30 um by 30 um, 33 um pitch
+
+Comparator
+----------
+
+``layout/mdiv_cmp.py`` draws the comparator as nine rows of kit PCells stacked
+from R_K upwards, each row centred on the latch's axis. Its port edge is the
+left edge, which faces the OTA.
+
+.. image:: mdiv_cmp.png
+   :width: 40%
+
+.. list-table:: Comparator rows, from the bottom
+   :header-rows: 1
+
+   * - Row
+     - Devices
+     - Bulk
+   * - R_K
+     - xrk, bent into eight strips along the row, both heads at its right end
+     - none
+   * - bias
+     - xmc, xmt, xmb and xms
+     - substrate
+   * - follower
+     - xmy, then the replica xmx beside xmf, alike and in the same orientation
+     - substrate
+   * - pair
+     - xm1 and xm2 as 2u/1u halves in the order xm1, xm2, xm2, xm1
+     - substrate
+   * - load
+     - xml1 and xml2 as 1u/2u halves in the same order, between xmpd and xmpg
+     - own n-well
+   * - latch
+     - xs3, xs1, xs0, xs2, xs4
+     - substrate
+   * - latch reset
+     - xs9, xs7, xs5, xs6, xs8, xs10
+     - n-well, shared with the next row
+   * - logic
+     - xip1, xqp1, xqp2, xbp2, xbp1, xip2
+     - n-well
+   * - logic
+     - xin1, xqn1, xqn2, xd1, xd2, xbn2, xbn1, xin2
+     - substrate
+
+The devices right of the axis are the mirror images of those on its left,
+with their gate pins facing right, so the StrongARM's pairs, its reset
+devices, the buffers and the two halves of the SR latch are mirror-symmetric.
+xs0 stands on the axis. It is drawn with its drain on S below the row, so that
+the LCLK track lies between the tracks of O1 and O2 and couples to both alike.
+
+Every row has Metal3 tracks below and above it, reached by Metal2 risers, and
+a tie strip outermost on each side. The nets of the preamp and the bias run on
+Metal4 spines in a channel at the left edge, where K, KBIAS and PB are labelled.
+The latch's nets run on spines in a channel at the right edge, with LCLK, CMP
+and VDDL. No clocked net therefore runs beside K or R_K. VDDA and VSS have a
+spine in each channel, joined by every tie track. In the rows that carry a
+differential pair the tracks are placed in mirrored order from the devices
+outwards, a track of the row's bulk net lies next to the devices as the tie does
+on the far side, and both tracks of a pair run the same length. Extracted,
+P1 and P2 carry 25.7 fF and 28.4 fF of wiring, X1 and X2 24.5 fF and 24.7 fF,
+and O1 and O2 45.8 fF and 46.0 fF.
+
+R_K is the rppd PCell with w = 0.5 um, l = 39.74 um and b = 7. The model's
+length of such a resistor is 8 l + 7 (2 weff/κ + ps), 323.0 um, so it keeps
+the resistance of the straight 323 um device. The schematic gives the PCell's
+l and b, which is what the extraction reports. The halves of xm1, xm2, xml1 and
+xml2 are parallel devices, which LVS merges against the schematic's single
+devices.
+
+.. list-table:: Drawn comparator
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - size
+     - 79.9 um by 191.6 um
+   * - area (sign-off figure mdiv_cmp.area_um2)
+     - 15,319 um²
+   * - R_K
+     - eight strips of 39.74 um at 0.68 um pitch, 41.6 um by 5.7 um with its heads

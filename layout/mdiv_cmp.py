@@ -38,8 +38,8 @@ def nmos(*args):
     return mos("nmosHV", *args)
 
 
-# r_k in eight strips of 39.74 um, so that its length with the seven bends is the 323 um asked
-R_K = {"type": "rppd", "w": "0.5u", "l": "39.74u", "b": 7, "a": "K", "b_end": "KREF"}
+# eight strips of 39.74 um; with its seven bends the model's length of r_k is 323 um
+R_K = {"type": "rppd", "w": "0.5u", "l": "39.74u", "bends": 7, "ends": ("K", "KREF")}
 
 BIAS = [nmos("0.8u", "2u", 1, "PB", "KBIAS", "VSS"),
         nmos("2u", "2u", 1, "TAIL", "KBIAS", "VSS"),
@@ -129,7 +129,7 @@ def width(drawing, item):
 def sides(item):
     """nets that leave an item below and above"""
     if item["type"] == "rppd":
-        return [item["a"], item["b_end"]], []
+        return list(item["ends"]), []
     return [item["s"]], [item["d"], item["g"]]
 
 
@@ -173,7 +173,7 @@ def plan():
         row["top"] = y
         rows.append(row)
         y += ROW_SPACE
-    return rows, y - ROW_SPACE + 2000
+    return rows
 
 
 def lanes(rows, order, x):
@@ -212,7 +212,7 @@ def place_item(drawing, item, x, y):
     """draws one item at its origin; returns its pins as (net, side, box)"""
     if item["type"] == "rppd":
         # turned so that the strips run along the row and both heads lie at its right end
-        cell = drawing.pcell("rppd", {"w": item["w"], "l": item["l"], "b": str(item["b"])}, x, y, rotation=1)
+        cell = drawing.pcell("rppd", {"w": item["w"], "l": item["l"], "b": str(item["bends"])}, x, y, rotation=1)
         turn = db.Trans(1, False, x, y)
         heads = sorted((turn * shape.bbox() for shape in cell.shapes(drawing.layer("Metal1")).each()),
                        key=lambda box: box.bottom)
@@ -220,7 +220,7 @@ def place_item(drawing, item, x, y):
         high = (heads[1].right + 600, heads[1].bottom, heads[1].right + 1100, heads[1].top)
         drawing.box("Metal1", heads[1].left, heads[1].bottom, heads[1].right + 1100, heads[1].top)
         pins = []
-        for net, box in ((item["a"], low), (item["b_end"], high)):
+        for net, box in zip(item["ends"], (low, high)):
             drawing.vias("Via1", *box)
             drawing.box("Metal2", *box)
             pins.append((net, "down", box))
@@ -233,7 +233,7 @@ def place_item(drawing, item, x, y):
 
 def draw(path):
     drawing = Drawing("mdiv_cmp")
-    rows, height = plan()
+    rows = plan()
 
     # rows centred on the latch's axis, between the two channels
     left_spines, start = lanes(rows, LEFT_ORDER, 1000)

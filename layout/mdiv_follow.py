@@ -24,10 +24,10 @@ START = 10000
 
 # metal3 tracks and metal1 tie strips, from the capacitors up to the port edge
 TRACK, TRACK_SPACE = 500, 600
-CAP_TRACKS = ["GA", "COL2", "GB", "COL3"]
+CAP_TRACKS = ["GA", "COL2", "COL3", "GB"]
 SOURCE_TRACK = 41900
 DEVICE_Y = 44000
-UP_TRACKS = ["FA", "GA", "COL2", "CASG", "GB", "COL3", "FB"]
+UP_TRACKS = ["FA", "GA", "COL2", "CASG", "COL3", "GB", "FB"]
 UP_START = 51200
 
 # spines on metal4 in the left channel join a net's tracks; the left edge ports are their ends

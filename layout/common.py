@@ -1,7 +1,7 @@
 import klayout.db as db
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
     "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
@@ -73,9 +73,10 @@ class Drawing:
         for position in range(first + 1, last, 2):
             self.vias(STACK[position], x1, y1, x2, y2)
 
-    def mos(self, kind, w, l, ng, x, y):
+    def mos(self, kind, w, l, ng, x, y, gate="left"):
         """A PCell transistor with its fingers joined: sources on a Metal2 bar below, drains on a
-        Metal2 bar above, gates on a poly bar above the channel brought out on Metal2 to the left."""
+        Metal2 bar above, gates on a poly bar above the channel brought out on Metal2 to the left
+        (or to the right, for the mirror image of a device)."""
         cell = self.pcell(kind, {"w": w, "l": l, "ng": str(ng)}, x, y)
         metal1 = self.layout.layer(*LAYERS["Metal1"])
         poly = self.layout.layer(*LAYERS["GatPoly"])
@@ -83,7 +84,9 @@ class Drawing:
                         key=lambda box: box.left)
         gates = sorted((shape.bbox() for shape in cell.shapes(poly).each()), key=lambda box: box.left)
         height = strips[0].top
-        for index, strip in enumerate(strips):
+        # the mirror image takes its source from the rightmost strip
+        order = strips if gate == "left" else strips[::-1]
+        for index, strip in enumerate(order):
             centre = x + (strip.left + strip.right) // 2
             # a narrow finger's strip is lengthened down to the metal1 minimum area
             self.box("Metal1", centre - 120, y - max(0, 400 - height), centre + 120, y + height)
@@ -94,7 +97,7 @@ class Drawing:
                 self.box("Metal2", centre - 120, y, centre + 120, y + height + 1400)
         left = x + (strips[0].left + strips[0].right) // 2 - 120
         right = x + (strips[-1].left + strips[-1].right) // 2 + 120
-        drains = [strip for index, strip in enumerate(strips) if index % 2]
+        drains = sorted((strip for index, strip in enumerate(order) if index % 2), key=lambda box: box.left)
         drain_left = x + (drains[0].left + drains[0].right) // 2 - 120
         drain_right = x + (drains[-1].left + drains[-1].right) // 2 + 120
         pins = {
@@ -108,8 +111,8 @@ class Drawing:
         gate_left, gate_right = x + gates[0].left, x + gates[-1].right
         self.box("GatPoly", gate_left, y + height + 180, gate_right, y + height + 680)
         self.vias("Cont", gate_left, y + height + 180, gate_right, y + height + 680, inset_x=70, inset_y=170)
-        pin_left = left - 1200
-        self.box("Metal1", pin_left, y + height + 300, gate_right, y + height + 560)
+        pin_left = left - 1200 if gate == "left" else right + 600
+        self.box("Metal1", min(pin_left, gate_left), y + height + 300, max(pin_left + 600, gate_right), y + height + 560)
         self.box("Metal2", pin_left, y + height + 300, pin_left + 600, y + height + 560)
         self.vias("Via1", pin_left, y + height + 300, pin_left + 600, y + height + 560, inset_x=50, inset_y=25)
         pins["g"] = (pin_left, y + height + 300, pin_left + 600, y + height + 560)

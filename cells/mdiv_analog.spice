@@ -24,4 +24,11 @@ cwk K VSS 45f
 cwcal CALH VSS 60f
 cwcalb CALHB VSS 60f
 cwlclk LCLK VSS 10f
+cwma MA VSS 40f
+cwmb MB VSS 40f
+cwk2 K2 VSS 40f
+cwk3 K3 VSS 40f
+cwcol2 COL2 VSS 20f
+cwcol3 COL3 VSS 20f
+cwcmp CMP VSS 5f
 .ends

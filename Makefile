@@ -98,10 +98,12 @@ review: rtl
 	$(EXTRA) copy_ratios --corner typical --samples 30 --schematic | tee -a build/review.txt
 
 # the mismatch bench away from the typical corner, 30 samples each, summaries in build/mismatch.txt
+# and each sample's log under build/mismatch/CORNER
 mismatch_corners: build
 	rm -f build/mismatch.txt
 	for corner in slow_cold fast_hot; do \
-	  signoff sim signoff/mdiv.toml mismatch --corner $$corner --samples 30 -j $(JOBS) | tee -a build/mismatch.txt || exit 1; \
+	  signoff sim signoff/mdiv.toml mismatch --corner $$corner --samples 30 -j $(JOBS) \
+	    --out build/mismatch/$$corner | tee -a build/mismatch.txt || exit 1; \
 	done
 
 # the runs that once stopped at a clock edge, summaries in build/stalls.txt

@@ -733,3 +733,86 @@ stopped, each run again after the change:
    * - cal bench at typical
      - 0.34256%, 101 s
      - 0.34257%, 113 s
+
+Input mirrors drawn
+-------------------
+
+The first drawing of the mirror let the shared spine channel start inside
+channel 3's lanes, so two Metal4 spines overlapped and failed the wide-metal
+spacing check; the shared channel now starts after the last channel lane. The
+reference copies were first drawn over two rows that they shared with the
+cascodes and bias, and the extra tracks put the middle of the 21.25 um PMOS
+fingers more than 20 um from an n+ tie (12 LU.a errors in the kit's deck);
+each reference group now has a row of its own. A net that was both drain and
+gate of one device took two track heights, which cost 10 um of height.
+
+The reference copies have four fingers of 21.25 um instead of five of 17 um,
+because two equal units a device need an even finger count and units of one
+42.5 um finger would leave the middle of a finger more than 20 um from the
+row's ties. Total W and L are unchanged, and the kit's mismatch depends on W·L
+only. Extracted, X1 to X3 carry 101 to 111 fF against the 40 fF estimate, Z1 to
+Z3 about 77 fF, and IREF and ZR 340 and 493 fF. The mirror alone moves its
+channel ratio by at most 0.081% from 5 to 200 uA against its value at 50 uA at
+typical, 0.116% at slow_cold and 0.312% at fast_hot (row mirror_ratio,
+``signoff sim signoff/mdiv_core.toml mirror``, extracted).
+
+Trim DAC drawn
+--------------
+
+The PCells' own thick-oxide and well shapes left narrow gaps between the rows
+of the unit array (66 TGO.e and 66 NW.b errors), so one well and one
+thick-oxide region now cover the whole array. The well ties inside the
+thick oxide needed 0.62 um of well around them (NW.e1). The kit's deck also
+checks that every P+ area lies within 20 um of an n-well tie (LU.a), which
+``layout/kit_rules.py`` does not measure, and the middle rows were too far from
+the ties above and below the array (28 errors): a tie now crosses the middle,
+with rows 15 and 16 parted by 4 um and each column's gate plate split in two.
+The first LVS shorted the 14 steering gate nets to VDDA, because the shifter
+strips' VDDA tie lines and the steering gate tracks shared Metal3 heights in
+the spine channel; the lines from the steering side now cross on Metal5.
+
+The DAC alone, with TRIMA and TRIMB held at the first-stage load's gate
+voltage, steps by 21.5, 25.1 and 18.4 nA at typical, slow_cold and fast_hot,
+its largest step error is 0.0057 LSB (fast_hot), no step falls, and the
+centring cell adds 0.500 to 0.501 LSB (trim_dac bench, extracted, no
+mismatch).
+
+Followers and comparator drawn
+------------------------------
+
+The comparator's first drawing made 5 of 12 wrong decisions extracted at
+typical, against none on the schematic. Its pair nets were unbalanced: P2
+carried 5 fF more than P1, X2 3.4 fF more than X1 and O2 1.6 fF more than O1,
+from the track order, outer tracks beside the tie stack and LCLK running next
+to X1 and P1. The pair tracks now run in mirrored order and equal length, a
+bulk track shields them from the devices, and xs0 has its drain on S, so the
+LCLK track sits between O1 and O2. The pairs now carry 25.7 and 28.4 fF (P),
+24.5 and 24.7 fF (X) and 45.8 and 46.0 fF (O), and the comparator alone makes
+no wrong decision at any corner, still none with 25 nA at K, and holds down to
+12 nA at typical (cmp bench on mdiv_core, extracted). The first LVS left KREF
+open at R_K, because the second head of the bent resistor had been placed from
+a probe drawn with another strip spacing; the script now reads both heads from
+the PCell. R_K is now written as the PCell draws it, rppd 0.5 um by 39.74 um
+with seven bends, 323 um of body as before.
+
+The follower block alone keeps a phase margin of 55.6, 55.5 and 56.0 degrees
+at typical, slow_cold and fast_hot with the quad extracted and 0.5 pF on C and
+D (follow_loop bench on mdiv_core). The loss from the designed 60 degrees comes
+from the quad's extracted wiring on C and D, not from the follower's layout:
+all schematic 67.3 degrees, extracted follower with the schematic quad 68.1,
+schematic follower with the extracted quad 54.9 (typical, by hand runs of that
+deck).
+
+Held-code points from a nodeset
+-------------------------------
+
+Every operating point of the held-code benches failed direct Newton iteration
+and went through dynamic gmin stepping, about 4.5 s a point for the whole
+circuit. The gain and model benches now solve one operating point at the held
+code with every input at 100 uA, write its node voltages as a nodeset
+(``benches/held_nodes.sp``, ``benches/nodeset.py``), and start each point from
+it. No point then needs gmin stepping, and a point takes about a third of the
+time. Over 68 of the gain bench's points at typical (mirror and trim DAC
+extracted) the two ways agree to the printed 1e-5% of the signed error, and
+Iout to every printed digit; the run without the nodeset then timed out at the
+bench's 20 minutes on a loaded machine, with the nodeset it took 8.4 minutes.

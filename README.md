@@ -28,10 +28,11 @@ and sets a 6-bit current trim in the OTA's first-stage load.
 Results
 -------
 
-The diode quad and the OTA are drawn (`layout/`) and every transistor figure
-below comes from a run in which both are extracted, while the input mirrors,
-the followers, the comparator, the trim DAC and the logic stay schematics with
-wire estimates. The model figures come from the real-number model with each
+Every analog block is drawn (`layout/`): the input mirrors, the diode quad,
+the followers, the OTA, the comparator and the trim DAC. Every transistor
+figure below comes from a run in which all six are extracted, with wire
+estimates only between the blocks, and the calibration logic runs as RTL in
+the transistor benches. The model figures come from the real-number model with each
 corner's parameters, taken from block runs of the same netlists. The kit's
 typical models at 3.3 V and 27 C apply unless a corner is named. Each figure
 was made by `signoff run signoff/mdiv.toml` (the whole circuit, the model and
@@ -77,9 +78,11 @@ error after calibration at typical come from the gain bench and are drawn by
 
 ![transfer](doc/transfer.png)
 
-The drawn quad (98 um by 134 um) and OTA (174 um by 287 um), from `make pictures`:
+The drawn blocks, from `make pictures` (sizes in `doc/layout.rst` and the
+datasheet's area table):
 
-![quad](doc/mdiv_quad.png) ![ota](doc/mdiv_ota.png)
+![mirror](doc/mdiv_mirror.png) ![quad](doc/mdiv_quad.png) ![follow](doc/mdiv_follow.png)
+![ota](doc/mdiv_ota.png) ![cmp](doc/mdiv_cmp.png) ![trim](doc/mdiv_trim.png)
 
 The datasheet, with the electrical characteristics over the corners, the error
 maps before and after calibration, the trim range, the calibration timing, the
@@ -101,7 +104,7 @@ OpenROAD, and the IHP SG13G2 kit under `$PDK_ROOT`. It is the project's
 sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that all that failed is in `signoff/pending`.
 
-    make          # whole circuit at typical and the transfer plot doc/transfer.png
+    make          # builds the logic and the drawn blocks, then the whole circuit at typical and doc/transfer.png
     make check    # the tests, the layout with its own rule checks, then signoff run on every configuration
 
 Further targets, outside CI: `make layout` builds the GDS of the drawn blocks
@@ -109,13 +112,16 @@ and measures LU.b and the wide-metal spacing rules on it (layout/kit_rules.py),
 `make pictures` writes the layout PNGs, `make quad` runs the extracted quad
 alone at the three corners, `make legs` reruns the gain points with the quad's
 estimated leg resistance and heat, `make crossings` runs each block's shortest
-bench at the crossings and `make review` the design review's runs. `make flow`
+bench at the crossings and `make review` the design review's runs. `make mismatch_corners` runs the mismatch bench's 30
+samples at slow_cold and fast_hot, and `make stalls` the runs that once stopped
+at a clock edge. `make flow`
 runs the calibration logic through the stock OpenROAD flow alone. `make
 datasheet` makes the datasheet's runs that the sign-off run does not
 (`benches/extra.toml`: gain_mid, trim_codes, transfer, cal_trace) and writes
 `doc/datasheet.rst` and its plots from them and from the last `signoff run
 signoff/mdiv.toml`.
-`.ci/run` installs what is missing and runs `make check`.
+`.ci/run` installs what is missing, runs `make build` (the target that `make`
+builds through) and then `make check`.
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
@@ -134,12 +140,12 @@ signoff/mdiv.toml`.
 
 | Block | File |
 |---|---|
-| input mirrors, reference steering, bias | cells/mdiv_mirror.spice |
+| input mirrors, reference steering, bias (drawn: layout/mdiv_mirror.py) | cells/mdiv_mirror.spice |
 | diode quad, 48 units and 32 dummies (drawn: layout/mdiv_quad.py) | cells/mdiv_quad.spice |
-| followers, collector cascodes and their compensation | cells/mdiv_follow.spice |
+| followers, collector cascodes and their compensation (drawn: layout/mdiv_follow.py) | cells/mdiv_follow.spice |
 | Miller OTA, M0 and its copies, output clamps (drawn: layout/mdiv_ota.py) | cells/mdiv_ota.spice |
-| comparison node and StrongARM comparator | cells/mdiv_cmp.spice |
-| 6-bit trim DAC and level shifters | cells/mdiv_trim.spice |
+| comparison node and StrongARM comparator (drawn: layout/mdiv_cmp.py) | cells/mdiv_cmp.spice |
+| 6-bit trim DAC and level shifters (drawn: layout/mdiv_trim.py) | cells/mdiv_trim.spice |
 | calibration logic in ngspice (d_cosim on Icarus) | cells/mdiv_logic.spice |
 | calibration logic | rtl/mdiv_cal.sv |
 | calibration logic through the stock OpenROAD flow, 1 MHz | flow/ |

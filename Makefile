@@ -34,6 +34,9 @@ MODELS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 build/corners/typical.sp: KIT = mos_tt res_typ cap_typ hbt_typ 27 3.3 1.2
 build/corners/slow_cold.sp: KIT = mos_ss res_wcs cap_wcs hbt_wcs -40 3.0 1.08
 build/corners/fast_hot.sp: KIT = mos_ff res_bcs cap_bcs hbt_bcs 125 3.6 1.32
+# mismatch sample N at typical, as the sign-off tool writes it: the kit's mismatch sections and seed N
+build/corners/typical_seed_%.sp: KIT = mos_tt_mismatch res_typ_mismatch cap_typ_mismatch hbt_typ_mismatch 27 3.3 1.2
+build/corners/typical_seed_%.sp: SEED = $(*:typical_seed_%=%)
 build/corners/%.sp: Makefile
 	mkdir -p build/corners
 	set -- $(KIT); { \
@@ -43,6 +46,7 @@ build/corners/%.sp: Makefile
 	  echo ".lib $(MODELS)/cornerRES.lib $$2"; \
 	  echo ".lib $(MODELS)/cornerCAP.lib $$3"; \
 	  echo ".lib $(MODELS)/cornerHBT.lib $$4"; \
+	  $(if $(SEED),echo ".option seed=$(SEED)";) \
 	  echo ".temp $$5"; \
 	  echo ".param vdd=$$6 vddl=$$7"; \
 	  echo ".include $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"; \
@@ -114,15 +118,35 @@ stalls: build
 flow:
 	signoff sim signoff/mdiv.toml flow
 
+# the mismatch samples of the datasheet's error maps: the largest untrimmed unity-gain error and the
+# median one among the 30 samples of the last sign-off run, in that order (make map_seeds prints them)
+MAP_SEEDS :=
+
+map_seeds:
+	python3 scripts/datasheet.py --pick-seeds
+
+# gain points of each sample at code 32 and at its own calibrated code, every block of the drawn core
+# from its extraction; summaries in build/maps.txt
+CORE_CELLS = $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/mdiv_core.toml", "rb"))["library"]["cells"])')
+
+maps: build $(MAP_SEEDS:%=build/corners/typical_seed_%.sp)
+	@test -n "$(MAP_SEEDS)" || { echo "maps: MAP_SEEDS is empty; set it to what make map_seeds prints" >&2; exit 1; }
+	@test -n "$(CORE_CELLS)" || { echo "maps: no cells read from signoff/mdiv_core.toml" >&2; exit 1; }
+	signoff extract signoff/mdiv_core.toml $(CORE_CELLS)
+	rm -f build/maps.txt
+	printf '%s\n' $(MAP_SEEDS) | xargs -P 2 -I SEED bash benches/maps.sh SEED $(CORE_CELLS) > build/maps.tmp
+	sort -n -k2 build/maps.tmp > build/maps.txt
+	rm build/maps.tmp
+	cat build/maps.txt
+
 # the datasheet's runs that the sign-off run does not make, summaries in build/datasheet.txt,
 # then its plots and doc/datasheet.rst; the table comes from the last signoff run of signoff/mdiv.toml
-datasheet: rtl layout
+datasheet: rtl layout maps
 	test -f build/signoff/mdiv/spec/values.csv || { echo "datasheet: run signoff run signoff/mdiv.toml first" >&2; exit 1; }
 	rm -f build/datasheet.txt
-	$(EXTRA) gain_mid --corner typical,slow_cold,fast_hot -j $(JOBS) | tee -a build/datasheet.txt
 	$(EXTRA) trim_codes --corner typical,slow_cold,fast_hot -j $(JOBS) | tee -a build/datasheet.txt
 	$(EXTRA) transfer --corner typical -j 1 | tee -a build/datasheet.txt
 	$(EXTRA) cal_trace --corner typical -j 1 | tee -a build/datasheet.txt
-	python3 scripts/datasheet.py
+	python3 scripts/datasheet.py --map-seeds "$(MAP_SEEDS)"
 
-.PHONY: all build rtl test check layout pictures quad legs crossings review mismatch_corners stalls flow datasheet
+.PHONY: all build rtl test check layout pictures quad legs crossings review mismatch_corners stalls flow map_seeds maps datasheet

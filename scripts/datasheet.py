@@ -9,15 +9,16 @@ import textwrap
 import matplotlib
 
 matplotlib.use("Agg")
+import matplotlib.colors  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from datasheet_runs import (CORNERS, MID_CODE, check_log, device_area, error_grid, extracted_cells,  # noqa: E402
-                            flow_areas, gds_size, read_footprints, read_measure, read_mismatch, read_subckts, read_text,
-                            read_trace, read_trim_codes, read_values, rise_time, sigma, spec_rows, stale_inputs,
-                            summarize, trace_code, trim_figures)
+from datasheet_runs import (CORNERS, MID_CODE, check_log, error_grid, extracted_cells, flow_areas,  # noqa: E402
+                            gds_size, grid_value, pick_samples, read_map_runs, read_measure, read_mismatch,
+                            read_text, read_trace, read_trim_codes, read_values, rise_time, sigma,
+                            spec_rows, stale_inputs, subckt_names, summarize, trace_code, trim_figures)
 from plot_transfer import read_points  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
@@ -25,19 +26,19 @@ from pfc_post import FLOOR, load  # noqa: E402
 
 SAMPLES = 30
 RELEASE = 4e-6  # reset release in benches/cal_trace.sp
-DRAWN = ("mdiv_quad", "mdiv_ota")
-ESTIMATED = ("mdiv_mirror", "mdiv_follow", "mdiv_cmp", "mdiv_trim")
 BLOCKS = {
-    "mdiv_quad": "diode quad",
-    "mdiv_ota": "OTA with M0 and its copies",
     "mdiv_mirror": "input mirrors, reference steering, bias",
+    "mdiv_quad": "diode quad",
     "mdiv_follow": "followers, cascodes, compensation",
+    "mdiv_ota": "OTA with M0 and its copies",
     "mdiv_cmp": "comparison node and comparator",
     "mdiv_trim": "trim DAC and level shifters",
 }
 SHORT = {"mdiv_quad": "quad", "mdiv_ota": "OTA", "mdiv_mirror": "mirrors", "mdiv_follow": "followers",
          "mdiv_cmp": "comparator", "mdiv_trim": "trim DAC"}
-LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+UNITY = (100e-6, 100e-6, 100e-6)
+# the held-code operating point against the mismatch bench's transient average of the same sample
+UNITY_MATCH = 0.1
 
 # label and calibration state of every row; a row missing here stops the script
 ROWS = {
@@ -158,7 +159,7 @@ def bench_view(run, bench):
     if not paths:
         return None
     extracted = set(extracted_cells(os.path.join(run, "netlists")))
-    views = {transistor_view(sorted(extracted & set(read_subckts(read_text(path))))) for path in paths}
+    views = {transistor_view(sorted(extracted & set(subckt_names(read_text(path))))) for path in paths}
     if len(views) != 1:
         raise ValueError(f"{bench}: runs with different netlists: {sorted(views)}")
     return views.pop()
@@ -198,31 +199,36 @@ def draw_transfer(rows, code, path):
     save(figure_object, path)
 
 
-def draw_error_maps(maps, path):
-    """maps: {(state, corner): (iin1, pairs, grid, code)} for state before and after."""
-    limit = max(np.max(np.abs(grid)) for _, _, grid, _ in maps.values())
-    figure_object, axes = plt.subplots(2, 3, figsize=(6.4, 4.4), sharex=True, sharey=True)
-    for row, state in enumerate(("before", "after")):
-        for column, corner in enumerate(CORNERS):
-            iin1, pairs, grid, code = maps[(state, corner)]
-            axis = axes[row, column]
-            image = axis.imshow(grid, cmap="RdBu_r", vmin=-limit, vmax=limit, aspect="auto", origin="lower")
-            low = np.isclose(iin1, 1e-6)
-            axis.set_title(f"{corner}, {state}, code {code}\nlargest {np.max(np.abs(grid[:, ~low])):.2f}%, "
-                           f"{np.max(np.abs(grid[:, low])):.2f}% at 1 uA", fontsize=7)
-            axis.axvline(np.count_nonzero(low) - 0.5, color="k", lw=0.8)
-            axis.set_xticks(range(len(iin1)))
-            axis.set_xticklabels([f"{1e6 * current:g}" for current in iin1], fontsize=6)
-            axis.set_yticks(range(len(pairs)))
-            axis.set_yticklabels([f"{iin2 / iin3:.1f}, {1e6 * iin3:g}" for iin2, iin3 in pairs], fontsize=5.5)
-            if row == 1:
-                axis.set_xlabel("Iin1 (uA)", fontsize=7)
-            if column == 0:
-                axis.set_ylabel("Iin2/Iin3, Iin3 (uA)", fontsize=7)
-    figure_object.tight_layout(rect=(0, 0, 0.9, 1))
-    bar_axis = figure_object.add_axes((0.91, 0.15, 0.02, 0.7))
+def draw_error_maps(nominal, samples, path):
+    """nominal: {corner: (iin1, pairs, grid, code)}; samples: {seed: {state: (iin1, pairs, grid, code)}}
+    for state before and after, two seeds."""
+    panels = [(f"{corner}, nominal, after", nominal[corner]) for corner in CORNERS]
+    panels += [(f"seed {seed}, {state}", samples[seed][state]) for seed in samples for state in ("before", "after")]
+    limit = max(np.max(np.abs(grid)) for _, (_, _, grid, _) in panels)
+    norm = matplotlib.colors.SymLogNorm(linthresh=0.5, linscale=1.0, vmin=-limit, vmax=limit, base=10)
+    figure_object, axes = plt.subplots(2, 4, figsize=(8.4, 4.6), sharex=True, sharey=True)
+    places = [(0, column) for column in range(len(CORNERS))] + [(1, column) for column in range(4)]
+    axes[0, 3].set_visible(False)
+    for (row, column), (title, (iin1, pairs, grid, code)) in zip(places, panels):
+        axis = axes[row, column]
+        image = axis.imshow(grid, cmap="RdBu_r", norm=norm, aspect="auto", origin="lower")
+        low = np.isclose(iin1, 1e-6)
+        axis.set_title(f"{title}, code {code}\nlargest {np.max(np.abs(grid[:, ~low])):.2f}%, "
+                       f"{np.max(np.abs(grid[:, low])):.2f}% at 1 uA", fontsize=6.5)
+        axis.axvline(np.count_nonzero(low) - 0.5, color="k", lw=0.8)
+        axis.set_xticks(range(len(iin1)))
+        axis.set_xticklabels([f"{1e6 * current:g}" for current in iin1], fontsize=6)
+        axis.set_yticks(range(len(pairs)))
+        axis.set_yticklabels([f"{iin2 / iin3:.1f}, {1e6 * iin3:g}" for iin2, iin3 in pairs], fontsize=5.5)
+        axis.tick_params(labelbottom=True)
+        if row == 1:
+            axis.set_xlabel("Iin1 (uA)", fontsize=7)
+        if column == 0:
+            axis.set_ylabel("Iin2/Iin3, Iin3 (uA)", fontsize=7)
+    figure_object.tight_layout(rect=(0, 0, 0.92, 1))
+    bar_axis = figure_object.add_axes((0.93, 0.15, 0.015, 0.7))
     bar = figure_object.colorbar(image, cax=bar_axis)
-    bar.set_label("gain error (%)", fontsize=7)
+    bar.set_label("gain error (%), linear within ±0.5%", fontsize=7)
     bar.ax.tick_params(labelsize=6)
     save(figure_object, path)
 
@@ -330,44 +336,95 @@ def read_log(path):
     return text
 
 
-def gain_maps(build):
+def nominal_maps(signoff):
+    """Maps after calibration at each corner, from the sign-off run's gain bench."""
     maps = {}
     for corner in CORNERS:
-        folder = os.path.join(build, "signoff", "mdiv", "spec", "gain", corner)
+        folder = os.path.join(signoff, "spec", "gain", corner)
         code = int(read_measure(read_text(os.path.join(folder, "command.log")), "trim_code"))
-        maps[("after", corner)] = error_grid(read_points(read_log(os.path.join(folder, "gain_dc.log")))) + (code,)
-        text = read_log(os.path.join(sim_folder(build, "gain_mid", corner), "run.log"))
-        maps[("before", corner)] = error_grid(read_points(text)) + (MID_CODE,)
-        after, before = maps[("after", corner)], maps[("before", corner)]
-        if not (np.allclose(after[0], before[0]) and np.allclose(np.array(after[1]), np.array(before[1]))):
-            raise ValueError(f"{corner}: the gain points before and after calibration differ")
+        maps[corner] = error_grid(read_points(read_log(os.path.join(folder, "gain_dc.log")))) + (code,)
     return maps
 
 
-def area_rows(root, build, pdk):
-    subckts = read_subckts("".join(read_text(os.path.join(root, "cells", f"{cell}.spice"))
-                                   for cell in DRAWN + ESTIMATED))
-    footprints = read_footprints(read_text(os.path.join(pdk, LEF)))
-    sizes = {cell: gds_size(os.path.join(build, "gds", f"{cell}.gds")) for cell in DRAWN}
-    ota = device_area(subckts, "mdiv_ota", footprints)
-    factor = (sizes["mdiv_ota"][0] * sizes["mdiv_ota"][1] - ota["mim"]) / (ota["mos"] + ota["resistor"])
+def parse_seeds(text):
+    try:
+        return tuple(int(word) for word in text.split())
+    except ValueError:
+        raise ValueError(f"MAP_SEEDS is not a list of sample numbers: {text!r}") from None
+
+
+def check_seeds(seeds, samples):
+    """The map seeds must be the samples of the largest and the median untrimmed error, in that order."""
+    picked = pick_samples({int(row[0]): row[1] for row in samples})
+    if tuple(seeds) != picked:
+        raise ValueError(f"MAP_SEEDS is {' '.join(map(str, seeds)) or 'empty'}, but in the last sign-off run the "
+                         f"largest untrimmed error is sample {picked[0]} and the median one sample {picked[1]}: set "
+                         f"MAP_SEEDS := {picked[0]} {picked[1]} in the Makefile and run make maps")
+    return picked
+
+
+def sample_maps(build, samples, seeds):
+    """Maps of each seed before and after calibration from make maps, each checked to be the sign-off run's
+    sample: the same calibrated code, and the untrimmed unity-gain error within UNITY_MATCH."""
+    check_seeds(seeds, samples)
+    runs = read_map_runs(read_text(os.path.join(build, "maps.txt")))
+    if sorted(runs) != sorted(seeds):
+        raise ValueError(f"build/maps.txt holds seeds {sorted(runs)}, not MAP_SEEDS {list(seeds)}: run make maps")
+    if len({tuple(cells) for _, cells in runs.values()}) != 1:
+        raise ValueError("the seeds of build/maps.txt were run with different extracted cells")
+    by_sample = {int(row[0]): row for row in samples}
+    maps = {}
+    for seed in seeds:
+        code = runs[seed][0]
+        untrimmed, final = by_sample[seed][1], int(by_sample[seed][3])
+        if code != final:
+            raise ValueError(f"seed {seed}: make maps calibrated to code {code} and the sign-off run's sample to "
+                             f"code {final}, so the two runs did not draw the same mismatch")
+        folder = os.path.join(build, "maps", f"seed_{seed}")
+        before = error_grid(read_points(read_log(os.path.join(folder, "gain_before.log"))))
+        after = error_grid(read_points(read_log(os.path.join(folder, "gain_after.log"))))
+        unity = grid_value(*before, UNITY)
+        if abs(unity - untrimmed) > UNITY_MATCH:
+            raise ValueError(f"seed {seed}: the error at code 32 and 100 uA is {unity:.3f}% here and "
+                             f"{untrimmed:.3f}% in the sign-off run's sample, so the two did not draw the same "
+                             "mismatch")
+        maps[seed] = {"before": before + (MID_CODE,), "after": after + (code,)}
+    return maps, transistor_view(next(iter(runs.values()))[1])
+
+
+def same_points(maps):
+    first = maps[0]
+    for other in maps[1:]:
+        if not (np.allclose(first[0], other[0]) and np.allclose(np.array(first[1]), np.array(other[1]))):
+            raise ValueError("the error maps are not on the same gain points")
+
+
+def area_rows(build):
+    """Bounding box of each analog block's GDS, the routed logic's die and their sum."""
     rows = []
+    sizes = {}
     total = 0.0
-    for cell in DRAWN:
-        width, height = sizes[cell]
+    for cell, label in BLOCKS.items():
+        width, height = sizes[cell] = gds_size(os.path.join(build, "gds", f"{cell}.gds"))
         total += width * height
-        rows.append([BLOCKS[cell], f"{width:.1f} um by {height:.1f} um", f"{width * height:,.0f}", "drawn"])
-    for cell in ESTIMATED:
-        counted = device_area(subckts, cell, footprints)
-        area = factor * (counted["mos"] + counted["resistor"]) + counted["mim"] + counted["stdcell"]
-        total += area
-        rows.append([BLOCKS[cell], "", f"{float(f'{area:.3g}'):,.0f}", "estimate"])
+        rows.append([label, f"{width:.1f} um by {height:.1f} um", f"{width * height:,.0f}", "GDS bounding box"])
     die, core = flow_areas(read_text(os.path.join(build, "signoff", "mdiv", "spec", "flow", "typical", "orfs",
                                                   "logs", "ihp-sg13g2", "mdiv_cal", "base", "6_report.json")))
     total += die
     rows.append(["calibration logic, routed on sg13g2_stdcell", f"core {core:,.0f} um²", f"{die:,.0f}", "flow bench"])
-    rows.append(["sum of the above", "", f"{float(f'{total:.3g}'):,.0f}", "estimate"])
-    return rows, factor
+    rows.append(["sum of the above", "", f"{total:,.0f}", ""])
+    return rows, sizes
+
+
+def pictures(sizes, doc):
+    """Image directives of the drawn blocks, each as wide as its block against the widest at 45%."""
+    widest = max(width for width, _ in sizes.values())
+    lines = []
+    for cell, (width, _) in sizes.items():
+        if not os.path.isfile(os.path.join(doc, f"{cell}.png")):
+            raise FileNotFoundError(f"{doc}/{cell}.png is missing: run make pictures")
+        lines += [f".. image:: {cell}.png", f"   :width: {max(10, round(45 * width / widest))}%", ""]
+    return "\n".join(lines).rstrip()
 
 
 def fill(template, fields):
@@ -397,7 +454,7 @@ def reflow(text, width=79):
     return "\n\n".join(blocks)
 
 
-def main(root, build, doc, pdk):
+def main(root, build, doc, seeds):
     signoff = os.path.join(build, "signoff", "mdiv")
     stale = stale_inputs(read_text(os.path.join(signoff, "report.json")), root)
     if stale:
@@ -414,9 +471,8 @@ def main(root, build, doc, pdk):
     draw_transfer(read_points(read_log(os.path.join(transfer, "transfer_dc.log"))), transfer_code,
                   os.path.join(doc, "datasheet_transfer.png"))
 
-    maps = gain_maps(build)
-    draw_error_maps(maps, os.path.join(doc, "datasheet_error_map.png"))
-    codes = {corner: maps[("after", corner)][3] for corner in CORNERS}
+    nominal = nominal_maps(signoff)
+    codes = {corner: nominal[corner][3] for corner in CORNERS}
 
     offsets = {corner: read_trim_codes(read_log(os.path.join(sim_folder(build, "trim_codes", corner), "run.log")))
                for corner in CORNERS}
@@ -448,6 +504,11 @@ def main(root, build, doc, pdk):
             raise ValueError(f"{row}: the sample logs give {sigma(samples[:, column])}, values.csv {expected}")
     draw_mismatch(samples, os.path.join(doc, "datasheet_mismatch.png"))
 
+    sampled, sample_view = sample_maps(build, samples, seeds)
+    same_points(list(nominal.values()) + [maps[state] for maps in sampled.values() for state in maps])
+    draw_error_maps(nominal, sampled, os.path.join(doc, "datasheet_error_map.png"))
+    untrimmed = {int(row[0]): row[1] for row in samples}
+
     pfc = {corner: load(os.path.join(signoff, "spec", "pfc", corner, "pfc.txt")) for corner in CORNERS}
     draw_pfc(pfc, os.path.join(doc, "datasheet_pfc.png"))
     pfc_thd = [read_measure(read_text(os.path.join(signoff, "spec", "pfc", corner, "command.log")), "thd_pct")
@@ -456,22 +517,17 @@ def main(root, build, doc, pdk):
     if None in pfc_errors:
         raise ValueError("pfc_half_cycle has no value at every corner")
 
-    areas, factor = area_rows(root, build, pdk)
+    areas, sizes = area_rows(build)
 
     extra = {bench: bench_view(os.path.join(build, "signoff", f"extra.sim.{bench}"), bench)
-             for bench in ("gain_mid", "transfer", "trim_codes", "cal_trace")}
+             for bench in ("transfer", "trim_codes", "cal_trace")}
     if set(codes.values()) == {MID_CODE}:
-        gain_codes = ("The calibration runs found code 32 at every corner, because without mismatch the OTA has no "
+        gain_codes = ("Its calibration runs found code 32 at every corner, because without mismatch the OTA has no "
                       "offset that is worth a code.")
     else:
-        gain_codes = "The calibration runs found code " + ", ".join(f"{codes[corner]} at {corner}"
-                                                                    for corner in CORNERS) + "."
-    if views["gain"] == extra["gain_mid"]:
-        map_views = (f"Both sets of maps are simulated with the {views['gain']}, so where the found code is 32 the "
-                     "maps before and after calibration are the same.")
-    else:
-        map_views = (f"The maps after calibration are simulated with the {views['gain']} and those before it with "
-                     f"the {extra['gain_mid']}, so where the found code is 32 the two differ by that alone.")
+        gain_codes = "Its calibration runs found code " + ", ".join(f"{codes[corner]} at {corner}"
+                                                                   for corner in CORNERS) + "."
+    worst, median = seeds
     unmeasured = ""
     if any(row[1] == "not measured" for row in table):
         unmeasured = ('A row marked "not measured" had no value in the sign-off run. The parts that are not built '
@@ -482,7 +538,14 @@ def main(root, build, doc, pdk):
         "trim_view": extra["trim_codes"],
         "cal_view": extra["cal_trace"],
         "mismatch_view": views["mismatch"],
-        "map_views": map_views,
+        "gain_view": views["gain"],
+        "sample_view": sample_view,
+        "seed_worst": str(worst),
+        "seed_median": str(median),
+        "error_worst": figure(untrimmed[worst]),
+        "error_median": figure(untrimmed[median]),
+        "sample_codes": f"{sampled[worst]['after'][3]} and {sampled[median]['after'][3]}",
+        "unity_match": f"{UNITY_MATCH:g}",
         "electrical": list_table(["Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Where", "Calibration",
                                   "Netlist", "Bench"], table, "Electrical characteristics",
                                  [30, 6, 6, 6, 5, 9, 12, 9, 10, 7]),
@@ -501,7 +564,7 @@ def main(root, build, doc, pdk):
         "pfc_errors": ", ".join(f"{figure(value)}% at {corner}" for value, corner in zip(pfc_errors, CORNERS)),
         "pfc_thd": f"{figure(min(pfc_thd))}% to {figure(max(pfc_thd))}%",
         "area": list_table(["Block", "Size", "Area (um²)", "Source"], areas, "Area"),
-        "layout_factor": f"{factor:.1f}",
+        "pictures": pictures(sizes, doc),
     }
     template = read_text(os.path.join(doc, "datasheet.rst.in"))
     with open(os.path.join(doc, "datasheet.rst"), "w") as output:
@@ -509,14 +572,26 @@ def main(root, build, doc, pdk):
         output.write(reflow(fill(template, fields)))
 
 
+def print_seeds(build):
+    samples = read_mismatch(os.path.join(build, "signoff", "mdiv", "spec", "mismatch"), SAMPLES)
+    worst, median = pick_samples({int(row[0]): row[1] for row in samples})
+    by_sample = {int(row[0]): row for row in samples}
+    for seed, what in ((worst, "largest"), (median, "median")):
+        print(f"sample {seed}: {what} untrimmed error {by_sample[seed][1]:.3f}%, final code {int(by_sample[seed][3])}")
+    print(f"MAP_SEEDS := {worst} {median}")
+
+
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--build", default="build")
     parser.add_argument("--doc", default="doc")
+    parser.add_argument("--map-seeds", default="", help="the Makefile's MAP_SEEDS")
+    parser.add_argument("--pick-seeds", action="store_true", help="print the map seeds of the last sign-off run")
     arguments = parser.parse_args()
-    if "PDK_ROOT" not in os.environ:
-        sys.exit("datasheet: PDK_ROOT is not set")
     try:
-        main(os.getcwd(), arguments.build, arguments.doc, os.environ["PDK_ROOT"])
+        if arguments.pick_seeds:
+            print_seeds(arguments.build)
+        else:
+            main(os.getcwd(), arguments.build, arguments.doc, parse_seeds(arguments.map_seeds))
     except (OSError, ValueError) as error:
         sys.exit(f"datasheet: {error}")

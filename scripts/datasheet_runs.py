@@ -14,7 +14,6 @@ import numpy as np
 CORNERS = ("typical", "slow_cold", "fast_hot")
 CODES = 64
 MID_CODE = 32
-SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 def number(text, what):
@@ -122,6 +121,48 @@ def read_mismatch(folder, samples, corner="typical"):
 
 def sigma(values):
     return float(np.std(values, ddof=1))
+
+
+def pick_samples(errors):
+    """The samples of the largest |error| and of the lower median |error|, from {sample: error}. Samples of
+    equal magnitude rank the lower number higher, so the two are never the same sample."""
+    if len(errors) < 2:
+        raise ValueError(f"at least two samples are needed, found {len(errors)}")
+    for sample, error in errors.items():
+        if not math.isfinite(error):
+            raise ValueError(f"sample {sample}: the error is not a finite number")
+    ranked = sorted(errors, key=lambda sample: (abs(errors[sample]), -sample))
+    return ranked[-1], ranked[(len(ranked) - 1) // 2]
+
+
+def read_map_runs(text):
+    """{seed: (held code, extracted cells)} from the 'seed N code C extracted CELL ...' lines of make maps."""
+    runs = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"seed (\d+) code (\d+) extracted((?: \w+)*)", line.strip())
+        if not match:
+            raise ValueError(f"unparsed map line: {line!r}")
+        seed, code = int(match.group(1)), int(match.group(2))
+        if seed in runs:
+            raise ValueError(f"seed {seed} given twice")
+        if not 0 <= code < CODES:
+            raise ValueError(f"seed {seed}: code {code} is out of range")
+        runs[seed] = (code, sorted(match.group(3).split()))
+    if not runs:
+        raise ValueError("no map lines")
+    return runs
+
+
+def grid_value(iin1, pairs, grid, point):
+    """The error at one (iin1, iin2, iin3) point of an error grid."""
+    current, pair = point_key(point[0]), (point_key(point[1]), point_key(point[2]))
+    columns = [index for index, value in enumerate(iin1) if point_key(value) == current]
+    rows = [index for index, (iin2, iin3) in enumerate(pairs) if (point_key(iin2), point_key(iin3)) == pair]
+    if not columns or not rows:
+        raise ValueError(f"the grid has no point {point}")
+    return float(grid[rows[0], columns[0]])
 
 
 def read_trace(text, names):
@@ -260,74 +301,10 @@ def extracted_cells(folder):
 
 # netlists and layout
 
-def si(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
-    if not match:
-        raise ValueError(f"not a value: {text!r}")
-    return float(match.group(1)) * SI.get(match.group(2), 1.0)
-
-
-def read_subckts(text):
-    """Instances of each subcircuit: (model, parameters), the netlist lowercased."""
-    lines = []
-    for line in text.lower().splitlines():
-        line = line.split(" $", 1)[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    subckts = {}
-    current = None
-    for line in lines:
-        tokens = line.split()
-        if tokens[0] == ".subckt":
-            current = subckts.setdefault(tokens[1], [])
-        elif tokens[0] == ".ends":
-            current = None
-        elif current is not None and tokens[0].startswith("x"):
-            positional = [token for token in tokens if "=" not in token]
-            parameters = dict(token.split("=", 1) for token in tokens if "=" in token)
-            current.append((positional[-1], parameters))
-    return subckts
-
-
-def read_footprints(lef_text):
-    """Cell sizes (um) from a LEF file's MACRO and SIZE statements."""
-    sizes = {}
-    for name, width, height in re.findall(r"^MACRO\s+(\S+)\s.*?^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", lef_text,
-                                          re.MULTILINE | re.DOTALL):
-        sizes[name.lower()] = number(width, name) * number(height, name)
-    if not sizes:
-        raise ValueError("no MACRO with a SIZE in the LEF")
-    return sizes
-
-
-MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
-PLATES = ("cap_cmim",)
-RESISTORS = ("rppd", "rsil", "rhigh")
-
-
-def device_area(subckts, cell, footprints, counted=None):
-    """Summed device area (um2) of one cell and the cells under it: W times L of each MOS and resistor,
-    the plate of each MIM capacitor and the footprint of each standard cell."""
-    counted = counted if counted is not None else {"mos": 0.0, "resistor": 0.0, "mim": 0.0, "stdcell": 0.0}
-    if cell not in subckts:
-        raise ValueError(f"no subcircuit {cell}")
-    for model, parameters in subckts[cell]:
-        if model in subckts:
-            device_area(subckts, model, footprints, counted)
-            continue
-        if model in footprints:
-            counted["stdcell"] += footprints[model]
-            continue
-        kind = "mos" if model in MOS else "mim" if model in PLATES else "resistor" if model in RESISTORS else None
-        if kind is None:
-            raise ValueError(f"{cell}: no area for device {model}")
-        try:
-            counted[kind] += si(parameters["w"]) * si(parameters["l"]) * 1e12
-        except KeyError:
-            raise ValueError(f"{cell}: {model} without w or l") from None
-    return counted
+def subckt_names(text):
+    """Names of the subcircuits that a netlist defines, lowercased."""
+    return sorted({line.split()[1].lower() for line in text.splitlines()
+                   if line.lower().startswith(".subckt") and len(line.split()) > 1})
 
 
 def gds_size(path):

@@ -8,10 +8,11 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
-from datasheet import bench_view, characteristics, figure, fill, limit_text, reflow, transistor_view  # noqa: E402
-from datasheet_runs import (device_area, error_grid, extracted_cells, flow_areas, gds_size, read_footprints,  # noqa: E402
-                            read_measure, read_mismatch, read_subckts, read_trace, read_trim_codes, read_values,
-                            rise_time, sigma, stale_inputs, summarize, trace_code, trim_figures)
+from datasheet import (area_rows, bench_view, characteristics, check_seeds, figure, fill, limit_text,  # noqa: E402
+                       parse_seeds, pictures, reflow, sample_maps, transistor_view)
+from datasheet_runs import (error_grid, extracted_cells, flow_areas, gds_size, grid_value, pick_samples,  # noqa: E402
+                            read_map_runs, read_measure, read_mismatch, read_trace, read_trim_codes, read_values,
+                            rise_time, sigma, stale_inputs, subckt_names, summarize, trace_code, trim_figures)
 
 CASES = os.path.join(ROOT, "tests", "cases", "datasheet")
 
@@ -307,39 +308,24 @@ def test_done_that_never_stays_high_fails():
 
 # netlists and layout
 
-def test_device_area_known_answer():
-    counted = device_area(read_subckts(case("cells.spice")), "top", read_footprints(case("cells.lef")))
-    assert counted["mos"] == pytest.approx(2.0)
-    assert counted["resistor"] == pytest.approx(8.0)
-    assert counted["mim"] == pytest.approx(50.0)
-    assert counted["stdcell"] == pytest.approx(1.44 * 3.78)
+def test_subckt_names():
+    text = ".SUBCKT mdiv_quad vss c d\nx1 a b npn13g2\n.ends\n* .subckt commented\n.subckt mdiv_ota a b\n.ends\n"
+    assert subckt_names(text) == ["mdiv_ota", "mdiv_quad"]
+    assert subckt_names("r1 a b 1k\n") == []
 
 
-def test_device_area_unknown_device_or_cell_fails():
-    subckts = read_subckts(case("cells.spice").replace("sg13_hv_nmos", "nmos_other"))
-    with pytest.raises(ValueError):
-        device_area(subckts, "top", read_footprints(case("cells.lef")))
-    with pytest.raises(ValueError):
-        device_area(read_subckts(case("cells.spice")), "none", {})
-    with pytest.raises(ValueError):
-        device_area(read_subckts(case("cells.spice").replace(" l=8u", "")), "top", read_footprints(case("cells.lef")))
-
-
-def test_footprints_known_and_empty():
-    assert read_footprints(case("cells.lef")) == {"sg13g2_inv_1": pytest.approx(5.4432),
-                                                  "sg13g2_buf_1": pytest.approx(7.2576)}
-    with pytest.raises(ValueError):
-        read_footprints("VERSION 5.8 ;\n")
-
-
-def test_gds_size_known_box(tmp_path):
+def write_box(path, width, height):
     import klayout.db as db
 
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell("box")
-    cell.shapes(layout.layer(8, 0)).insert(db.DBox(0, 0, 12.5, 40.0))
-    layout.write(str(tmp_path / "box.gds"))
+    cell = layout.create_cell(os.path.basename(path)[:-4])
+    cell.shapes(layout.layer(8, 0)).insert(db.DBox(0, 0, width, height))
+    layout.write(str(path))
+
+
+def test_gds_size_known_box(tmp_path):
+    write_box(tmp_path / "box.gds", 12.5, 40.0)
     assert gds_size(str(tmp_path / "box.gds")) == pytest.approx((12.5, 40.0))
     with pytest.raises(FileNotFoundError):
         gds_size(str(tmp_path / "none.gds"))
@@ -382,3 +368,179 @@ def test_flow_areas_garbled_fails():
         flow_areas('{"finish__design__die__area": "big", "finish__design__core__area": 4768.24}')
     with pytest.raises(ValueError):
         flow_areas("die area 11104.9")
+
+
+# area of the drawn blocks
+
+BLOCK_SIZES = {"mdiv_mirror": (100.0, 200.0), "mdiv_quad": (98.0, 134.0), "mdiv_follow": (40.0, 50.0),
+               "mdiv_ota": (174.0, 287.0), "mdiv_cmp": (30.0, 20.0), "mdiv_trim": (120.0, 150.0)}
+
+
+def drawn_build(folder):
+    (folder / "gds").mkdir(parents=True)
+    for cell, (width, height) in BLOCK_SIZES.items():
+        write_box(folder / "gds" / f"{cell}.gds", width, height)
+    report = folder / "signoff/mdiv/spec/flow/typical/orfs/logs/ihp-sg13g2/mdiv_cal/base"
+    report.mkdir(parents=True)
+    (report / "6_report.json").write_text('{"finish__design__die__area": 11104.9, '
+                                          '"finish__design__core__area": 4768.24}')
+
+
+def test_area_rows_known_answer(tmp_path):
+    drawn_build(tmp_path)
+    rows, sizes = area_rows(str(tmp_path))
+    assert len(rows) == 8
+    assert rows[1] == ["diode quad", "98.0 um by 134.0 um", "13,132", "GDS bounding box"]
+    assert rows[-2][2:] == ["11,105", "flow bench"]
+    total = sum(width * height for width, height in BLOCK_SIZES.values()) + 11104.9
+    assert rows[-1][2] == f"{total:,.0f}"
+    assert sizes["mdiv_ota"] == pytest.approx((174.0, 287.0))
+    assert not any("estimate" in cell for row in rows for cell in row)
+
+
+def test_area_rows_missing_gds_fails(tmp_path):
+    drawn_build(tmp_path)
+    os.remove(tmp_path / "gds" / "mdiv_cmp.gds")
+    with pytest.raises(FileNotFoundError):
+        area_rows(str(tmp_path))
+
+
+def test_pictures_scale_with_width_and_need_every_png(tmp_path):
+    for cell in BLOCK_SIZES:
+        (tmp_path / f"{cell}.png").write_bytes(b"")
+    lines = pictures(BLOCK_SIZES, str(tmp_path)).splitlines()
+    assert lines[lines.index(".. image:: mdiv_ota.png") + 1] == "   :width: 45%"
+    assert lines[lines.index(".. image:: mdiv_quad.png") + 1] == "   :width: 25%"
+    assert lines[lines.index(".. image:: mdiv_cmp.png") + 1] == "   :width: 10%"
+    os.remove(tmp_path / "mdiv_follow.png")
+    with pytest.raises(FileNotFoundError):
+        pictures(BLOCK_SIZES, str(tmp_path))
+
+
+# mismatch samples of the error maps
+
+def test_pick_samples_known_answer():
+    errors = {1: -5.5, 2: 2.0, 3: 9.5, 4: -12.0, 5: 0.4}
+    assert pick_samples(errors) == (4, 1)
+
+
+def test_pick_samples_in_both_orders():
+    assert pick_samples({1: -9.0, 2: 3.0, 3: 8.0}) == (1, 3)
+    assert pick_samples({1: 8.0, 2: 3.0, 3: -9.0}) == (3, 1)
+    assert pick_samples({1: 3.0, 2: -3.5}) == (2, 1)
+    assert pick_samples({1: -3.5, 2: 3.0}) == (1, 2)
+
+
+def test_pick_samples_equal_magnitudes_take_the_lower_sample():
+    assert pick_samples({4: 3.0, 2: -3.0, 3: 1.0}) == (2, 4)
+    assert pick_samples({2: 3.0, 4: -3.0, 3: 5.0}) == (3, 2)
+
+
+def test_pick_samples_refuses_too_few_or_garbled():
+    with pytest.raises(ValueError):
+        pick_samples({1: 2.0})
+    with pytest.raises(ValueError):
+        pick_samples({1: 2.0, 2: float("nan")})
+
+
+def test_pick_samples_from_the_sample_logs():
+    samples = read_mismatch(os.path.join(CASES, "mismatch"), 3)
+    assert pick_samples({int(row[0]): row[1] for row in samples}) == (3, 1)
+
+
+def test_map_runs_known_answer():
+    runs = read_map_runs("seed 3 code 23 extracted mdiv_quad mdiv_ota\nseed 1 code 37 extracted mdiv_quad mdiv_ota\n")
+    assert runs == {3: (23, ["mdiv_ota", "mdiv_quad"]), 1: (37, ["mdiv_ota", "mdiv_quad"])}
+    assert read_map_runs("seed 2 code 32 extracted\n") == {2: (32, [])}
+
+
+def test_map_runs_garbled_repeated_or_empty_fail():
+    with pytest.raises(ValueError):
+        read_map_runs("seed 3 code 2x3 extracted mdiv_quad\n")
+    with pytest.raises(ValueError):
+        read_map_runs("seed 3 code 23\n")
+    with pytest.raises(ValueError):
+        read_map_runs("seed 3 code 23 extracted\nseed 3 code 24 extracted\n")
+    with pytest.raises(ValueError):
+        read_map_runs("seed 3 code 64 extracted\n")
+    with pytest.raises(ValueError):
+        read_map_runs("\n")
+
+
+def test_grid_value_known_and_missing_point():
+    rows = np.array([[1e-6, 5.1e-6, 17e-6, 0, 0.5], [100e-6, 5.1e-6, 17e-6, 0, -0.9],
+                     [1e-6, 100e-6, 100e-6, 0, 1.7], [100e-6, 100e-6, 100e-6, 0, 0.2]])
+    grid = error_grid(rows)
+    assert grid_value(*grid, (100e-6, 100e-6, 100e-6)) == pytest.approx(0.2)
+    assert grid_value(*grid, (1e-6, 5.1e-6, 17e-6)) == pytest.approx(0.5)
+    with pytest.raises(ValueError):
+        grid_value(*grid, (200e-6, 100e-6, 100e-6))
+
+
+def test_seeds_parsed_and_checked():
+    samples = read_mismatch(os.path.join(CASES, "mismatch"), 3)
+    assert parse_seeds(" 3 1 ") == (3, 1)
+    assert check_seeds((3, 1), samples) == (3, 1)
+    for seeds in ((1, 3), (3, 2), (3,), ()):
+        with pytest.raises(ValueError):
+            check_seeds(seeds, samples)
+    with pytest.raises(ValueError):
+        parse_seeds("3 one")
+
+
+def map_log(unity_error, offset):
+    lines = []
+    for iin3, iin2 in ((17e-6, 5.1e-6), (100e-6, 100e-6)):
+        for iin1 in (1e-6, 100e-6):
+            error = unity_error if (iin1, iin2, iin3) == (100e-6, 100e-6, 100e-6) else offset
+            lines.append(f"point {iin1:g} {iin2:g} {iin3:g} 1e-05 {error}")
+    return "\n".join(lines) + "\n"
+
+
+def maps_build(folder, lines, unity=None):
+    unity = unity or {3: 9.5, 1: -5.5}
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "maps.txt").write_text(lines)
+    for seed, error in unity.items():
+        (folder / "maps" / f"seed_{seed}").mkdir(parents=True)
+        (folder / "maps" / f"seed_{seed}" / "gain_before.log").write_text(map_log(error + 0.02, 3.0))
+        (folder / "maps" / f"seed_{seed}" / "gain_after.log").write_text(map_log(0.1, -0.2))
+
+
+MAP_LINES = "seed 3 code 23 extracted mdiv_quad mdiv_ota\nseed 1 code 37 extracted mdiv_quad mdiv_ota\n"
+
+
+def test_sample_maps_known_answer(tmp_path):
+    samples = read_mismatch(os.path.join(CASES, "mismatch"), 3)
+    maps_build(tmp_path, MAP_LINES)
+    maps, view = sample_maps(str(tmp_path), samples, (3, 1))
+    assert view == "quad and OTA extracted"
+    assert maps[3]["before"][3] == 32 and maps[3]["after"][3] == 23 and maps[1]["after"][3] == 37
+    assert grid_value(*maps[1]["before"][:3], (100e-6, 100e-6, 100e-6)) == pytest.approx(-5.48)
+    assert maps[3]["after"][2].tolist() == [[-0.2, -0.2], [-0.2, 0.1]]
+
+
+def test_sample_maps_other_code_or_error_fails(tmp_path):
+    samples = read_mismatch(os.path.join(CASES, "mismatch"), 3)
+    maps_build(tmp_path, MAP_LINES.replace("code 37", "code 36"))
+    with pytest.raises(ValueError, match="code 36"):
+        sample_maps(str(tmp_path), samples, (3, 1))
+    maps_build(tmp_path / "far", MAP_LINES, {3: 9.5, 1: -5.0})
+    with pytest.raises(ValueError, match="did not draw the same"):
+        sample_maps(str(tmp_path / "far"), samples, (3, 1))
+
+
+def test_sample_maps_missing_or_other_seeds_fail(tmp_path):
+    samples = read_mismatch(os.path.join(CASES, "mismatch"), 3)
+    maps_build(tmp_path, MAP_LINES.splitlines()[0] + "\n")
+    with pytest.raises(ValueError):
+        sample_maps(str(tmp_path), samples, (3, 1))
+    with pytest.raises(ValueError):
+        sample_maps(str(tmp_path), samples, (3, 2))
+    maps_build(tmp_path / "mixed", MAP_LINES.replace("mdiv_quad mdiv_ota\nseed", "mdiv_quad\nseed"))
+    with pytest.raises(ValueError):
+        sample_maps(str(tmp_path / "mixed"), samples, (3, 1))
+    maps_build(tmp_path / "lost", MAP_LINES)
+    os.remove(tmp_path / "lost" / "maps" / "seed_1" / "gain_after.log")
+    with pytest.raises(OSError):
+        sample_maps(str(tmp_path / "lost"), samples, (3, 1))

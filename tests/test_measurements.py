@@ -279,3 +279,52 @@ def test_model_points_garbled_line_fails():
 def test_model_points_empty_model_fails():
     with pytest.raises(ValueError):
         largest_difference(case("gain_points.log"), "points = 0\n")
+
+
+# same_draw
+
+def sampled_deck(path, prefix):
+    models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    lines = ["* deck", f".lib {models}/cornerMOShv.lib mos_tt_mismatch", ".option seed=3",
+             ".subckt pair d1 d2", "x1 d1 d1 0 0 sg13_hv_nmos w=1u l=1u", "x2 d2 d2 0 0 sg13_hv_nmos w=1u l=1u",
+             ".ends"]
+    lines += [f"x{index} e{index} e{index} 0 0 sg13_hv_nmos w=2u l=1u" for index in range(prefix)]
+    lines += ["i1 0 d1 10u", "i2 0 d2 10u", "xtop d1 d2 pair", ".control", "op", ".endc", ".end"]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def same_draw(*arguments):
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "same_draw.py"), *arguments],
+                          capture_output=True, text=True, env=environment)
+
+
+@pytest.fixture
+def spiceinit(tmp_path):
+    init = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    (tmp_path / ".spiceinit").write_text(open(init).read())
+    return tmp_path
+
+
+def test_same_draw_with_the_same_devices_before(spiceinit):
+    first = sampled_deck(spiceinit / "first.sp", 1)
+    second = sampled_deck(spiceinit / "second.sp", 1)
+    result = same_draw(first, "xtop", second, "xtop")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "2 devices drawn alike"
+
+
+def test_same_draw_fails_with_a_device_more_before(spiceinit):
+    first = sampled_deck(spiceinit / "first.sp", 1)
+    second = sampled_deck(spiceinit / "second.sp", 2)
+    result = same_draw(first, "xtop", second, "xtop")
+    assert result.returncode != 0
+    assert "2 of 2 devices differ" in result.stderr
+
+
+def test_same_draw_fails_on_a_missing_top_or_deck(spiceinit):
+    first = sampled_deck(spiceinit / "first.sp", 1)
+    assert same_draw(first, "xtop", first, "xother").returncode != 0
+    assert same_draw(first, "xtop", str(spiceinit / "none.sp"), "xtop").returncode != 0
+    assert same_draw(first, "xtop").returncode != 0

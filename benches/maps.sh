@@ -1,0 +1,40 @@
+#!/usr/bin/env bash
+# gain points of one mismatch sample at typical: calibrated from a supply ramp as in the gain bench,
+# then held at code 32 and at the found code; the further arguments name the blocks taken from
+# build/extracted
+set -euo pipefail
+
+seed=$1
+[ $# -ge 2 ] || { echo "usage: maps.sh SEED CELL..." >&2; exit 1; }
+export SIGNOFF_DIR=build/maps/seed_$seed
+export SIGNOFF_HEADER=build/corners/typical_seed_$seed.sp
+export PDK=ihp-sg13g2
+source benches/simulate.sh
+rm -rf "$SIGNOFF_DIR"
+mkdir -p "$SIGNOFF_DIR"
+cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$SIGNOFF_DIR/"
+
+# the extracted blocks are the further arguments
+swaps=(benches/core.sp=benches/sample_core.sp)
+for cell in "${@:2}"; do
+  test -s "build/extracted/$cell.spice" || { echo "maps: build/extracted/$cell.spice is missing" >&2; exit 1; }
+  swaps+=("cells/$cell.spice=build/extracted/$cell.spice")
+done
+
+python3 benches/compose.py benches/gain_cal.sp "$SIGNOFF_DIR/gain_cal.sp" "${swaps[@]}"
+python3 benches/compose.py benches/gain_dc.sp "$SIGNOFF_DIR/gain_before.sp" "${swaps[@]}"
+python3 benches/same_draw.py "$SIGNOFF_DIR/gain_cal.sp" xdut.xanalog "$SIGNOFF_DIR/gain_before.sp" xc.xa
+
+simulate gain_cal
+code=$(python3 benches/read_figure.py "$SIGNOFF_DIR/gain_cal.log" trim_code)
+done=$(python3 benches/read_figure.py "$SIGNOFF_DIR/gain_cal.log" cal_done)
+if [ "$done" != "1" ]; then
+  echo "maps: seed $seed did not finish its calibration, so its code is not held" >&2
+  exit 1
+fi
+
+simulate gain_before
+sed "s|^\.param code=32$|.param code=$code|" "$SIGNOFF_DIR/gain_before.sp" > "$SIGNOFF_DIR/gain_after.sp"
+grep -q "^\.param code=$code$" "$SIGNOFF_DIR/gain_after.sp"
+simulate gain_after
+echo "seed $seed code $code extracted ${*:2}"

@@ -112,9 +112,13 @@ estimated leg resistance and heat, `make crossings` runs each block's shortest
 bench at the crossings and `make review` the design review's runs. `make flow`
 runs the calibration logic through the stock OpenROAD flow alone. `make
 datasheet` makes the datasheet's runs that the sign-off run does not
-(`benches/extra.toml`: gain_mid, trim_codes, transfer, cal_trace) and writes
-`doc/datasheet.rst` and its plots from them and from the last `signoff run
-signoff/mdiv.toml`.
+(`benches/extra.toml`: trim_codes, transfer, cal_trace, and `make maps`) and
+writes `doc/datasheet.rst` and its plots from them and from the last `signoff
+run signoff/mdiv.toml`. `make maps` runs the gain points of two mismatch
+samples before and after their own calibration, with every drawn block
+extracted. Its samples are set by MAP_SEEDS in the Makefile, which must be the
+largest and the median untrimmed error of the last sign-off run, as `make
+map_seeds` prints them.
 `.ci/run` installs what is missing and runs `make check`.
 
 | Pin | Direction | Level | Function |

@@ -22,8 +22,11 @@ for cell in "${@:2}"; do
 done
 
 python3 benches/compose.py benches/gain_cal.sp "$SIGNOFF_DIR/gain_cal.sp" "${swaps[@]}"
+# before calibration the logic holds code 32 with the centring unit off (cen low), as with CAL_EN low
 python3 benches/compose.py benches/gain_dc.sp "$SIGNOFF_DIR/gain_before.sp" "${swaps[@]}"
-python3 benches/same_draw.py "$SIGNOFF_DIR/gain_cal.sp" xdut.xanalog "$SIGNOFF_DIR/gain_before.sp" xc.xa
+sed -i "s|^\(xc .* core .*\) cen=1 |\1 cen=0 |" "$SIGNOFF_DIR/gain_before.sp"
+grep -q "^xc .* core .* cen=0 " "$SIGNOFF_DIR/gain_before.sp"
+python3 benches/same_draw.py "$SIGNOFF_DIR/gain_cal.sp" xdut.xanalog "$SIGNOFF_DIR/gain_before.sp" xc.xa >&2
 
 simulate gain_cal
 code=$(python3 benches/read_figure.py "$SIGNOFF_DIR/gain_cal.log" trim_code)
@@ -34,7 +37,8 @@ if [ "$done" != "1" ]; then
 fi
 
 simulate gain_before
-sed "s|^\.param code=32$|.param code=$code|" "$SIGNOFF_DIR/gain_before.sp" > "$SIGNOFF_DIR/gain_after.sp"
+python3 benches/compose.py benches/gain_dc.sp "$SIGNOFF_DIR/gain_after.sp" "${swaps[@]}"
+sed -i "s|^\.param code=32$|.param code=$code|" "$SIGNOFF_DIR/gain_after.sp"
 grep -q "^\.param code=$code$" "$SIGNOFF_DIR/gain_after.sp"
 simulate gain_after
 echo "seed $seed code $code extracted ${*:2}"

@@ -37,7 +37,7 @@ BLOCKS = {
 SHORT = {"mdiv_quad": "quad", "mdiv_ota": "OTA", "mdiv_mirror": "mirrors", "mdiv_follow": "followers",
          "mdiv_cmp": "comparator", "mdiv_trim": "trim DAC"}
 UNITY = (100e-6, 100e-6, 100e-6)
-# the held-code operating point against the mismatch bench's transient average of the same sample
+# held-code operating points against the mismatch bench's transient averages of the same sample
 UNITY_MATCH = 0.1
 
 # label and calibration state of every row; a row missing here stops the script
@@ -227,8 +227,11 @@ def draw_error_maps(nominal, samples, path):
             axis.set_ylabel("Iin2/Iin3, Iin3 (uA)", fontsize=7)
     figure_object.tight_layout(rect=(0, 0, 0.92, 1))
     bar_axis = figure_object.add_axes((0.93, 0.15, 0.015, 0.7))
-    bar = figure_object.colorbar(image, cax=bar_axis)
-    bar.set_label("gain error (%), linear within ±0.5%", fontsize=7)
+    ticks = [tick for tick in (0.3, 1, 3, 10, 30) if tick < limit]
+    bar = figure_object.colorbar(image, cax=bar_axis, ticks=[-tick for tick in reversed(ticks)] + [0] + ticks)
+    bar.ax.yaxis.set_major_formatter(matplotlib.ticker.FuncFormatter(lambda value, _: f"{value:g}"))
+    bar.ax.yaxis.set_minor_locator(matplotlib.ticker.NullLocator())
+    bar.set_label("gain error (%)", fontsize=7)
     bar.ax.tick_params(labelsize=6)
     save(figure_object, path)
 
@@ -365,7 +368,7 @@ def check_seeds(seeds, samples):
 
 def sample_maps(build, samples, seeds):
     """Maps of each seed before and after calibration from make maps, each checked to be the sign-off run's
-    sample: the same calibrated code, and the untrimmed unity-gain error within UNITY_MATCH."""
+    sample: the same calibrated code, and the unity-gain error before and after within UNITY_MATCH."""
     check_seeds(seeds, samples)
     runs = read_map_runs(read_text(os.path.join(build, "maps.txt")))
     if sorted(runs) != sorted(seeds):
@@ -376,18 +379,19 @@ def sample_maps(build, samples, seeds):
     maps = {}
     for seed in seeds:
         code = runs[seed][0]
-        untrimmed, final = by_sample[seed][1], int(by_sample[seed][3])
+        untrimmed, trimmed, final = by_sample[seed][1], by_sample[seed][2], int(by_sample[seed][3])
         if code != final:
             raise ValueError(f"seed {seed}: make maps calibrated to code {code} and the sign-off run's sample to "
                              f"code {final}, so the two runs did not draw the same mismatch")
         folder = os.path.join(build, "maps", f"seed_{seed}")
         before = error_grid(read_points(read_log(os.path.join(folder, "gain_before.log"))))
         after = error_grid(read_points(read_log(os.path.join(folder, "gain_after.log"))))
-        unity = grid_value(*before, UNITY)
-        if abs(unity - untrimmed) > UNITY_MATCH:
-            raise ValueError(f"seed {seed}: the error at code 32 and 100 uA is {unity:.3f}% here and "
-                             f"{untrimmed:.3f}% in the sign-off run's sample, so the two did not draw the same "
-                             "mismatch")
+        for state, grid, expected in (("before", before, untrimmed), ("after", after, trimmed)):
+            unity = grid_value(*grid, UNITY)
+            if abs(unity - expected) > UNITY_MATCH:
+                raise ValueError(f"seed {seed}: the unity-gain error {state} calibration is {unity:.3f}% here and "
+                                 f"{expected:.3f}% in the sign-off run's sample, so the two did not draw the same "
+                                 "mismatch")
         maps[seed] = {"before": before + (MID_CODE,), "after": after + (code,)}
     return maps, transistor_view(next(iter(runs.values()))[1])
 

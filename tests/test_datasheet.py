@@ -497,14 +497,15 @@ def map_log(unity_error, offset):
     return "\n".join(lines) + "\n"
 
 
-def maps_build(folder, lines, unity=None):
+def maps_build(folder, lines, unity=None, trimmed=None):
     unity = unity or {3: 9.5, 1: -5.5}
+    trimmed = trimmed or {3: 0.3, 1: 0.12}
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "maps.txt").write_text(lines)
     for seed, error in unity.items():
         (folder / "maps" / f"seed_{seed}").mkdir(parents=True)
         (folder / "maps" / f"seed_{seed}" / "gain_before.log").write_text(map_log(error + 0.02, 3.0))
-        (folder / "maps" / f"seed_{seed}" / "gain_after.log").write_text(map_log(0.1, -0.2))
+        (folder / "maps" / f"seed_{seed}" / "gain_after.log").write_text(map_log(trimmed[seed], -0.2))
 
 
 MAP_LINES = "seed 3 code 23 extracted mdiv_quad mdiv_ota\nseed 1 code 37 extracted mdiv_quad mdiv_ota\n"
@@ -517,7 +518,7 @@ def test_sample_maps_known_answer(tmp_path):
     assert view == "quad and OTA extracted"
     assert maps[3]["before"][3] == 32 and maps[3]["after"][3] == 23 and maps[1]["after"][3] == 37
     assert grid_value(*maps[1]["before"][:3], (100e-6, 100e-6, 100e-6)) == pytest.approx(-5.48)
-    assert maps[3]["after"][2].tolist() == [[-0.2, -0.2], [-0.2, 0.1]]
+    assert maps[3]["after"][2].tolist() == [[-0.2, -0.2], [-0.2, 0.3]]
 
 
 def test_sample_maps_other_code_or_error_fails(tmp_path):
@@ -528,6 +529,9 @@ def test_sample_maps_other_code_or_error_fails(tmp_path):
     maps_build(tmp_path / "far", MAP_LINES, {3: 9.5, 1: -5.0})
     with pytest.raises(ValueError, match="did not draw the same"):
         sample_maps(str(tmp_path / "far"), samples, (3, 1))
+    maps_build(tmp_path / "after", MAP_LINES, trimmed={3: 0.3, 1: 0.4})
+    with pytest.raises(ValueError, match="after calibration"):
+        sample_maps(str(tmp_path / "after"), samples, (3, 1))
 
 
 def test_sample_maps_missing_or_other_seeds_fail(tmp_path):

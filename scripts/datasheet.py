@@ -38,7 +38,7 @@ SHORT = {"mdiv_quad": "quad", "mdiv_ota": "OTA", "mdiv_mirror": "mirrors", "mdiv
          "mdiv_cmp": "comparator", "mdiv_trim": "trim DAC"}
 UNITY = (100e-6, 100e-6, 100e-6)
 # held-code operating points against the mismatch bench's transient averages of the same sample
-UNITY_MATCH = 0.1
+UNITY_MATCH = 0.05
 
 # label and calibration state of every row; a row missing here stops the script
 ROWS = {

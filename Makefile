@@ -122,7 +122,7 @@ flow:
 
 # the mismatch samples of the datasheet's error maps: the largest untrimmed unity-gain error and the
 # median one among the 30 samples of the last sign-off run, in that order (make map_seeds prints them)
-MAP_SEEDS :=
+MAP_SEEDS := 26 11
 
 map_seeds:
 	python3 scripts/datasheet.py --pick-seeds

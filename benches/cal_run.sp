@@ -1,7 +1,7 @@
 * calibration run: supply ramp from 0 v, reset release at 4 us, inputs at the 50 ua reference.
 * included by the cal bench and by the calibration trace, which adds its own control block
 .include $ROOT/benches/harness.sp
-.option method=gear reltol=1e-4 itl4=50 rshunt=1e10
+.option method=gear reltol=1e-4 itl4=50 rshunt=1e12
 
 vrst rst_s 0 pwl(0 0 4u 0 4.005u {vddl})
 vcal cal_s 0 pwl(0 0 1u {vddl})

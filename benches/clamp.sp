@@ -1,6 +1,6 @@
 * mdiv output clamps: supply ramp with cal_en low, iin3 at zero and back, iin1 through zero and back
 .include $ROOT/benches/harness.sp
-.option method=gear reltol=1e-4 itl4=50 rshunt=1e10
+.option method=gear reltol=1e-4 itl4=50 rshunt=1e12
 
 * cal_en stays low, so the mid code is held and the pins are passed
 vrst rst_s 0 pwl(0 0 3u 0 3.005u {vddl})

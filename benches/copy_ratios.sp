@@ -1,7 +1,7 @@
 * mdiv uncalibrated reference copies under mismatch: reset held with cal_en high, so the inputs
 * take the reference, then each copy's current against the iref pin. device probes, so schematic only
 .include $ROOT/benches/harness.sp
-.option method=gear reltol=1e-4 itl4=50 rshunt=1e10
+.option method=gear reltol=1e-4 itl4=50 rshunt=1e12
 
 vrst rst_s 0 0
 vcal cal_s 0 pwl(0 0 1u {vddl})

@@ -2,7 +2,7 @@
 * two copies of the core, one with voltage and one with current injection
 .include $ROOT/benches/core.sp
 * rshunt: the switched-off reference copies leave nodes that only off devices touch
-.option method=gear reltol=1e-5 rshunt=1e10
+.option method=gear reltol=1e-5 rshunt=1e12
 .param i1=5u i2=5u i3=5u vina=0 iina=0 vinb=0 iinb=0
 
 vdda vdda 0 {vdd}

@@ -2,7 +2,7 @@
 * included by the gain and transfer benches; the command bench writes the found code over code=32
 .include $ROOT/benches/core.sp
 * rshunt: the switched-off reference copies leave nodes that only off devices touch
-.option method=gear reltol=1e-5 rshunt=1e10
+.option method=gear reltol=1e-5 rshunt=1e12
 .param code=32
 
 vdda vdda 0 {vdd}

@@ -36,9 +36,11 @@ if [ "$done" != "1" ]; then
   exit 1
 fi
 
+own_nodeset gain_before
 simulate gain_before
 python3 benches/compose.py benches/gain_dc.sp "$SIGNOFF_DIR/gain_after.sp" "${swaps[@]}"
 sed -i "s|^\.param code=32$|.param code=$code|" "$SIGNOFF_DIR/gain_after.sp"
 grep -q "^\.param code=$code$" "$SIGNOFF_DIR/gain_after.sp"
+own_nodeset gain_after
 simulate gain_after
 echo "seed $seed code $code extracted ${*:2}"

@@ -1,7 +1,9 @@
 * input mirrors alone: each channel's output over its pin current from 5 to 200 ua, against its ratio at 50 ua
 .include $ROOT/cells/mdiv_mirror.spice
 .param iin=50u vc=1.2 vcol=1.5
-.option method=gear reltol=1e-5
+* rshunt: the switched-off reference copies leave nodes that only off devices touch; without it
+* every slow_cold point converged only through ngspice's transient fallback
+.option method=gear reltol=1e-5 rshunt=1e12
 
 vdda vdda 0 {vdd}
 xdut vdda 0 iin1 iin2 iin3 iref ibias c col2 col3 ma k kbias pb vcp casg calh calhb mdiv_mirror

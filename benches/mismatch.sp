@@ -2,7 +2,7 @@
 * then iin1 = 200 ua, iin2 = iin3 = 17 ua (iout = 200 ua), where the rough sinks at ma and mb
 * leave the followers their least current: each follower must keep at least 5 ua in every sample
 .include $ROOT/benches/harness.sp
-.option method=gear reltol=1e-4 itl4=50 rshunt=1e10
+.option method=gear reltol=1e-4 itl4=50 rshunt=1e12
 
 vrst rst_s 0 pwl(0 0 3u 0 3.005u {vddl} 6u {vddl} 6.005u 0 8u 0 8.005u {vddl})
 vcal cal_s 0 pwl(0 0 6u 0 6.005u {vddl})

@@ -1,7 +1,7 @@
 * mdiv under mismatch at the ratio-39 point: calibration at the reference, then iin1 = 200 ua,
 * iin2 = 5.1 ua, iin3 = 17 ua with the found code held
 .include $ROOT/benches/harness.sp
-.option method=gear reltol=1e-4 itl4=50 rshunt=1e10
+.option method=gear reltol=1e-4 itl4=50 rshunt=1e12
 
 vrst rst_s 0 pwl(0 0 3u 0 3.005u {vddl})
 vcal cal_s 0 pwl(0 0 1u {vddl})

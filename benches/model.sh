@@ -29,6 +29,7 @@ fi
 
 # block runs
 python3 benches/compose.py benches/model_blocks.sp "$work/model_blocks.sp"
+own_nodeset model_blocks
 simulate model_blocks
 if [ "$mode" = agreement ]; then
   centre=$code_transistors
@@ -65,8 +66,9 @@ fi
 [ "$(figure model cal_done)" = 1 ] || { echo "model: the model's calibration did not finish" >&2; exit 1; }
 
 # both at the gain bench's points with the transistors' code held
-held_nodeset "$code_transistors"
-simulate_at_code model_points "$code_transistors" nodeset.inc
+compose_at_code model_points "$code_transistors"
+own_nodeset model_points
+simulate model_points
 python3 benches/model_points.py write "$work/model_points.log" "$work/points.txt"
 iverilog -g2012 -o "$work/points.vvp" model/mdiv_analog.sv benches/model_points_tb.sv
 (cd "$work" && vvp -n points.vvp "+code=$code_transistors" > model_points_tb.log 2>&1) || {

@@ -1,7 +1,7 @@
 * mdiv model parameters: v(k) - v(kref) at dc on the reference, at the codes around the decision
 .include $ROOT/benches/core.sp
 * rshunt: the switched-off reference copies leave nodes that only off devices touch
-.option method=gear reltol=1e-5 rshunt=1e10
+.option method=gear reltol=1e-5 rshunt=1e12
 .param code=32
 
 vdda vdda 0 {vdd}

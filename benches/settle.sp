@@ -3,7 +3,7 @@
 .include $ROOT/benches/core.sp
 * rshunt: the switched-off reference copies leave nodes that only off devices touch
 * gmin and abstol as in benches/harness.sp, which this deck does not include
-.option method=gear reltol=1e-4 rshunt=1e10 gmin=1e-11 abstol=1e-11
+.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11 abstol=1e-11
 .param code2=48
 
 vdda vdda 0 {vdd}

@@ -21,24 +21,28 @@ hold_code() {
     exit 1
   fi
 
-  held_nodeset "$code"
-  simulate_at_code "$deck" "$code" nodeset.inc
+  compose_at_code "$deck" "$code"
+  own_nodeset "$deck"
+  simulate "$deck"
   echo "trim_code = $code"
 }
 
-# a held-code deck composed with the code given in place of code=32, and a nodeset file if named
-simulate_at_code() {
-  local extra=""
-  [ -n "${3:-}" ] && extra="\n.include $3"
+# a held-code deck composed with the code given in place of code=32
+compose_at_code() {
   python3 benches/compose.py "benches/$1.sp" "$SIGNOFF_DIR/$1.sp"
-  sed -i "s|^\.param code=32$|.param code=$2$extra|" "$SIGNOFF_DIR/$1.sp"
+  sed -i "s|^\.param code=32$|.param code=$2|" "$SIGNOFF_DIR/$1.sp"
   grep -q "^\.param code=$2$" "$SIGNOFF_DIR/$1.sp"
-  simulate "$1"
 }
 
-# the held code's operating point at 100 ua as a nodeset: from it each held-code point converges
+# a composed deck's own circuit solved once, with its sources as written, and its node voltages
+# put in before its control block as a nodeset: from it every operating point of the deck converges
 # without gmin stepping, about three times faster, to the same solution
-held_nodeset() {
-  simulate_at_code held_nodes "$1"
-  python3 benches/nodeset.py "$SIGNOFF_DIR/nodes.txt" "$SIGNOFF_DIR/nodeset.inc"
+own_nodeset() {
+  local deck=$SIGNOFF_DIR/$1.sp nodes=$SIGNOFF_DIR/$1_nodes.sp
+  grep -q "^\.control" "$deck"
+  sed '/^\.control/,$d' "$deck" > "$nodes"
+  printf '.control\nset num_threads=1\nop\nprint all > %s_nodes.txt\n.endc\n.end\n' "$1" >> "$nodes"
+  simulate "$1_nodes"
+  python3 benches/nodeset.py "$SIGNOFF_DIR/$1_nodes.txt" "$SIGNOFF_DIR/$1_nodeset.inc"
+  sed -i "0,/^\.control/s//.include $1_nodeset.inc\n.control/" "$deck"
 }

@@ -1,7 +1,7 @@
 * mdiv through zero: iin1 a 100 khz sine from 0 to 200 ua, iin2/iin3 = 0.45 at iin3 = 100 ua,
 * calibration from a supply ramp first. the run that stopped at the 11.5 us clock edge at slow_cold
 .include $ROOT/benches/harness.sp
-.option method=gear reltol=1e-4 itl4=50 rshunt=1e10
+.option method=gear reltol=1e-4 itl4=50 rshunt=1e12
 
 vrst rst_s 0 pwl(0 0 4u 0 4.005u {vddl})
 vcal cal_s 0 pwl(0 0 1u {vddl})

@@ -1,6 +1,6 @@
 * mdiv supply current after calibration, inputs at 100 ua
 .include $ROOT/benches/harness.sp
-.option method=gear reltol=1e-4 itl4=50 rshunt=1e10
+.option method=gear reltol=1e-4 itl4=50 rshunt=1e12
 
 vrst rst_s 0 pwl(0 0 4u 0 4.005u {vddl})
 vcal cal_s 0 pwl(0 0 1u {vddl})

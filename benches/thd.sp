@@ -1,7 +1,7 @@
 * mdiv distortion: iin1 a 100 khz sine from 10 to 200 ua, iin2/iin3 = 0.45, after calibration
 * iin3 is 17 ua up to 44 us and 200 ua after; fourier takes the last period of each
 .include $ROOT/benches/harness.sp
-.option method=gear reltol=1e-4 itl4=50 rshunt=1e10
+.option method=gear reltol=1e-4 itl4=50 rshunt=1e12
 
 vrst rst_s 0 pwl(0 0 4u 0 4.005u {vddl})
 vcal cal_s 0 pwl(0 0 1u {vddl})

@@ -2,7 +2,7 @@
 * at the m0 gate. included by the loop bench and the model's loop run, which set the parameters
 .include $ROOT/benches/core.sp
 * rshunt: the switched-off reference copies leave nodes that only off devices touch
-.option method=gear reltol=1e-5 rshunt=1e10
+.option method=gear reltol=1e-5 rshunt=1e12
 
 vdda vdda 0 {vdd}
 vddl vddl 0 {vddl}

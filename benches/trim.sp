@@ -1,7 +1,7 @@
 * mdiv trim range: input-referred offset at codes 0, 32 and 63, core on the reference
 .include $ROOT/benches/core.sp
 * rshunt: the switched-off reference copies leave nodes that only off devices touch
-.option method=gear reltol=1e-5 rshunt=1e10
+.option method=gear reltol=1e-5 rshunt=1e12
 .param code=32
 
 vdda vdda 0 {vdd}

@@ -2,7 +2,7 @@
 .include $ROOT/benches/core.sp
 * rshunt: the switched-off reference copies leave nodes that only off devices touch
 * gmin and abstol as in benches/harness.sp: with the defaults the operating point at code 49 failed at typical
-.option method=gear reltol=1e-5 rshunt=1e10 gmin=1e-11 abstol=1e-11
+.option method=gear reltol=1e-5 rshunt=1e12 gmin=1e-11 abstol=1e-11
 .param code=32
 
 vdda vdda 0 {vdd}

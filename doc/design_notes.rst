@@ -183,7 +183,8 @@ touched only by devices that are off, and only leakage holds it. At 3.0 V the
 static operating point of the core then failed gmin and source stepping, with
 typical and with slow models, and fell back to a transient start that took
 minutes or failed. Every whole-circuit bench now gives each node 10 Gohm to
-ground (rshunt), and the slow_cold operating point converges in about 4 s.
+ground (rshunt), and the slow_cold operating point converges in about 4 s
+(1 Tohm since, see "Shunt conductance on the extracted blocks").
 
 Transient stalled at a clock edge
 ---------------------------------
@@ -808,11 +809,26 @@ Held-code points from a nodeset
 
 Every operating point of the held-code benches failed direct Newton iteration
 and went through dynamic gmin stepping, about 4.5 s a point for the whole
-circuit. The gain and model benches now solve one operating point at the held
-code with every input at 100 uA, write its node voltages as a nodeset
-(``benches/held_nodes.sp``, ``benches/nodeset.py``), and start each point from
-it. No point then needs gmin stepping, and a point takes about a third of the
-time. Over 68 of the gain bench's points at typical (mirror and trim DAC
+circuit. The gain, model and follower benches now solve their own circuit
+once with its sources as written (every input at 100 uA and the held code for
+the gain and model points), write its node voltages as a nodeset
+(``own_nodeset`` in ``benches/simulate.sh``, ``benches/nodeset.py``), and
+start each point from it. No gain point then needs gmin stepping, and a point
+takes about a third of the time. The follower bench's two cores with their
+injection sources still step gmin at 12 of their 16 operating points. Over 68 of the gain bench's points at typical (mirror and trim DAC
 extracted) the two ways agree to the printed 1e-5% of the signed error, and
 Iout to every printed digit; the run without the nodeset then timed out at the
 bench's 20 minutes on a loaded machine, with the nodeset it took 8.4 minutes.
+
+Shunt conductance on the extracted blocks
+-----------------------------------------
+
+The 10 Gohm that every whole-circuit bench put from each node to ground
+(rshunt) reaches every node of the netlist, the devices' own inner nodes
+included. The extracted mirror has a device for every finger, so the leakage
+into a channel's diode node grew with the finger count: the mirror alone read
+a channel-ratio change of 0.167% at 5 uA at typical with 10 Gohm and 0.082%
+with 1 Tohm, which is also what it reads with no shunt at all (mirror bench,
+extracted). Without any shunt, every slow_cold point of the mirror bench
+converged only through ngspice's transient fallback. Every bench now uses
+1 Tohm, which leaks 1 pA a volt a node.

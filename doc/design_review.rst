@@ -527,3 +527,22 @@ and extracted. Every run named here exists.
      - CALH and CALHB run below the follower with VSS on both sides, IOUT goes
        from M0o straight to a top-edge pin; K's estimate is 45 fF
      - floorplan in doc/layout.rst, cells/mdiv_analog.spice
+   * - 61
+     - Mismatch moves the gain at low input currents, where no row looks
+     - The maps of two fixed-seed samples at typical, each after its own
+       calibration: sample 1 (code 35) reads −6.58% at (5, 5, 5) uA and −7.13%
+       at Iin1 = 1 uA, +1.77% at (200, 200, 200) uA; sample 2 (code 39) −2.87%
+       at (5, 5, 10) uA. The channel mirrors run in weak inversion at 5 uA,
+       where a threshold mismatch of their NMOS and PMOS pairs moves a
+       channel's ratio about three times as much as at the 50 uA of
+       calibration, and the architecture's mismatch budget covers the
+       calibrated mirrors from 50 to 100 uA only. The specification's gain
+       row is nominal and its mismatch row is at 100 uA, so nothing fails
+     - high for a PFC controller at light load, outside the specification's
+       rows
+     - Not fixed in this landing. The channel pairs need about four times the
+       area a device to halve the spread at 5 uA, which costs headroom and
+       pole frequency at C, or a second calibration point at low current; a
+       row on the gain grid under mismatch comes with that change
+     - make maps (MAP_SEEDS 1 2, mirror, quad, OTA and trim DAC extracted),
+       the datasheet's sample maps

@@ -27,7 +27,7 @@ def parameters(lsb, temp_c, vos_lsb, threshold=0.0):
     for channel in (1, 2, 3):
         values.update({f"ratio{channel}_{k}": 1.0 for k in range(len(TABLE_A))})
     values.update({"loop_fc_hz": 2e6, "loop_pm_deg": 70.0, "loop_fc_cal_hz": 2e6, "loop_pm_cal_deg": 70.0})
-    values.update({"ref_ratio": 1.0, "sink_ratio": 1.0, "rk_ohm": 164e3, "cmp_offset_v": threshold})
+    values.update({"ref_ratio": 1.0, "sink_ratio": 1.0, "rk_ohm": 164e3, "cmp_offset_v": threshold, "series_ohm": 0.0})
     return values
 
 

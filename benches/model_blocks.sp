@@ -1,4 +1,4 @@
-* mdiv model parameters: the core at dc, trim weights and channel ratios
+* mdiv model parameters: the core at dc, trim weights, channel ratios and the quad's series term
 .include $ROOT/benches/core.sp
 * rshunt: the switched-off reference copies leave nodes that only off devices touch
 .option method=gear reltol=1e-5 rshunt=1e12
@@ -53,6 +53,26 @@ foreach channel 1 2 3
     let gain = i(v.xc.vmo)*in3/(in1*in2)
     echo "channel $channel $current $&in1 $&in2 $&in3 $&gain"
   end
+end
+
+* the quad's series term at the mid code, (iin1 - iin3)(1 - iin2/iin3) of -136.5 ua and +70 ua
+foreach point 1 2
+  reset
+  if $point = 1
+    alter ii1 dc = 5u
+    alter ii2 dc = 60u
+    alter ii3 dc = 200u
+  else
+    alter ii1 dc = 200u
+    alter ii2 dc = 30u
+    alter ii3 dc = 100u
+  end
+  op
+  let in1 = i(v.xc.vm1)
+  let in2 = i(v.xc.vm2)
+  let in3 = i(v.xc.vm3)
+  let gain = i(v.xc.vmo)*in3/(in1*in2)
+  echo "series $point $&in1 $&in2 $&in3 $&gain"
 end
 .endc
 .end

@@ -1,5 +1,5 @@
 """Writes the real-number model's parameters for one corner from the block runs' logs:
-model_blocks.sp (trim and channel lines), model_compare.sp (compare lines), model_loop.sp (loop
+model_blocks.sp (trim, channel and series lines), model_compare.sp (compare lines), model_loop.sp (loop
 lines) and model_cmp.sp (rk and decision lines). Every value comes from those runs, except the
 temperature, which is the corner's."""
 import argparse
@@ -89,7 +89,41 @@ def channel_tables(text):
     ratio2 = [table[(2, name)][3] / reference for name in CURRENTS]
     # iin2 and iin3 move together, so the third sweep gives ratio2/ratio3
     ratio3 = [r2 * reference / table[(3, name)][3] for r2, name in zip(ratio2, CURRENTS)]
-    return currents, ratio1, ratio2, ratio3
+    return currents, ratio1, ratio2, ratio3, reference
+
+
+def channel_ratio(currents, ratios, current):
+    """the model's interpolation: linear in ln(i) between the table points, held beyond them"""
+    if current <= currents[0]:
+        return ratios[0]
+    for k in range(1, len(currents)):
+        if current <= currents[k]:
+            position = math.log(current / currents[k - 1]) / math.log(currents[k] / currents[k - 1])
+            return ratios[k - 1] + position * (ratios[k] - ratios[k - 1])
+    return ratios[-1]
+
+
+def series_fit(text, tables, nf, vt):
+    """the quad's effective series resistance, from points where (iin1 - iin3)(1 - iin2/iin3) is large,
+    after the channel ratios and the gain at 100 ua are divided out, by least squares through zero"""
+    currents, ratio1, ratio2, ratio3, reference = tables
+    rows = records(text, "series", 5)
+    if len(rows) < 2:
+        raise ValueError("fewer than two series points")
+    numerator = denominator = 0.0
+    for _, in1, in2, in3, gain in rows:
+        in1, in2, in3, gain = (number(word) for word in (in1, in2, in3, gain))
+        if min(in1, in2, in3, gain) <= 0:
+            raise ValueError("a series point holds a current or gain that is not positive")
+        predicted = reference * channel_ratio(currents, ratio1, in1) * channel_ratio(currents, ratio2, in2) \
+            / channel_ratio(currents, ratio3, in3)
+        term = math.log(gain / predicted) * nf * vt
+        drive = (in1 - in3) * (1 - in2 / in3)
+        numerator += term * drive
+        denominator += drive * drive
+    if denominator == 0:
+        raise ValueError("the series points have no series term")
+    return numerator / denominator
 
 
 def loop_figures(text):
@@ -183,13 +217,15 @@ def main():
     if not (args.compare and args.loop and args.cmp and args.output):
         raise ValueError("--compare, --loop, --cmp and --output are needed")
 
-    currents, ratio1, ratio2, ratio3 = channel_tables(blocks)
+    tables = channel_tables(blocks)
+    currents, ratio1, ratio2, ratio3, _ = tables
+    series = series_fit(blocks, tables, nf, vt)
     (fc, pm), (fc_cal, pm_cal) = loop_figures(read(args.loop))
     rk, threshold = comparator(read(args.cmp))
     points = compare_points(read(args.compare))
     ref_ratio, sink_ratio = solve_reference(points, weights, nf, vos, vt, rk, args.iref)
 
-    values = {"temp_c": args.temp, "nf": nf, "vos_v": vos, "centre_v": centre}
+    values = {"temp_c": args.temp, "nf": nf, "vos_v": vos, "centre_v": centre, "series_ohm": series}
     values.update({f"trim_v_{bit}": weight for bit, weight in enumerate(weights)})
     values.update({f"table_a_{k}": current for k, current in enumerate(currents)})
     for channel, ratios in ((1, ratio1), (2, ratio2), (3, ratio3)):

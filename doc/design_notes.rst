@@ -832,3 +832,76 @@ with 1 Tohm, which is also what it reads with no shunt at all (mirror bench,
 extracted). Without any shunt, every slow_cold point of the mirror bench
 converged only through ngspice's transient fallback. Every bench now uses
 1 Tohm, which leaks 1 pA a volt a node.
+
+Model without the quad's series term
+------------------------------------
+
+The first comparison of the model with the transistors over the gain bench's
+points missed the project's 0.5% at slow_cold: 0.675% at (5, 60, 200) uA, with
+the transistors 0.52% below the model there and 0.55% above it at
+(200, 5.1, 17) uA (model bench of a clean-clone CI run, all six blocks
+extracted; typical 0.456%, fast_hot 0.210%). The signs and sizes follow the
+quad's series term R_s·(Iin1 − Iin3)·(1 − Iin2/Iin3), −136.5 uA and +128 uA
+times about 0.78 ohm at −40 C, which the model had left out because its channel
+tables cannot hold it. The model now carries the term, with R_s fitted at each
+corner from two block points where it is large and of opposite sign.
+
+CI time with every block extracted
+----------------------------------
+
+With the quad and the OTA extracted, a clean-clone CI run took 29.2 minutes on
+8 cores and about 177 CPU-minutes. With all six analog blocks extracted it took
+39.2 minutes and 261 CPU-minutes (user and system time of ``.ci/run``), of which
+the sign-off run of the whole circuit took 35.5 minutes. The extracted netlists
+hold a device for every finger and every dummy: about 830 device instances
+against some 390 in the schematics (the mirror 325 against 80, the trim DAC 210
+against 136, the OTA 159 against 48), and a profile of a whole-circuit transient puts 77% of its time
+in loading the devices. Three changes were made against it, each recorded
+above: the held-code and follower points start from their own nodeset, the
+mismatch run was shortened from 26 to 20 us with its figures unchanged (2
+samples, the calibrated error and follower currents to every printed digit,
+the untrimmed error within 0.03%), and the channel_cascode fault is judged on
+the mirror alone instead of three PFC runs. The aim of 30 minutes and 150
+CPU-minutes is not met. Summed run time of each bench, in minutes, from the
+two clean-clone runs (the run folders' first and last file, which on 8 cores
+with the tool's own parallelism is close to CPU time):
+
+.. list-table:: Bench run time in CI, summed over corners and samples
+   :header-rows: 1
+
+   * - Bench
+     - Quad and OTA extracted
+     - All six extracted
+   * - mismatch (30 samples)
+     - 57
+     - 85
+   * - model
+     - 17
+     - 34
+   * - follower
+     - 12
+     - 28
+   * - thd
+     - 12
+     - 22
+   * - gain
+     - 26
+     - 21
+   * - pfc
+     - 11
+     - 14
+   * - function
+     - not recorded
+     - 13
+   * - clamp, loop, cal, supply, trim, cmp, logic, flow
+     - not recorded
+     - 33
+   * - channel_cascode fault
+     - 11
+     - seconds, on the mirror alone
+
+A later landing can cut the device count of the simulated netlists, for
+example by an extraction of its own (``extracted`` in the configuration) that
+joins the parallel fingers of a device and drops the dummies whose terminals
+are all on one net, which would have to keep the kit's mismatch per finger in
+the mismatch runs.

@@ -15,7 +15,8 @@ and the floorplan, gave rows 56 to 60. Each row gives the failing case, its seve
 covers it. Figures are from the schematic at the typical corner unless a corner
 is named, after calibration, made by ``signoff sim signoff/mdiv.toml BENCH``
 with the bench named. From row 16 on, "extracted" marks a figure with the quad and the OTA drawn
-and extracted. Every run named here exists.
+and extracted, and from row 45 on a figure is from all six analog blocks
+extracted unless the row says otherwise. Every run named here exists.
 
 .. list-table::
    :header-rows: 1
@@ -445,10 +446,14 @@ and extracted. Every run named here exists.
        follower 12, pfc 11, the channel_cascode fault 11); four more
        extracted blocks add to each
      - a 2-core machine would come close to CI's two hours
-     - Each bench's time recorded before and after; the held-code points
-       start from a nodeset of the held code's own operating point; the
-       channel_cascode fault is judged on the mirror alone
-     - .ci/run on a clean clone, times in the design notes
+     - Each bench's time recorded before and after; the held-code and
+       follower points start from their own nodeset; the mismatch run is 20 us
+       instead of 26; the channel_cascode fault is judged on the mirror alone.
+       Not met: with all six blocks extracted a clean clone took 39.2 minutes
+       and 261 CPU-minutes, because the extracted netlists hold a device for
+       every finger and dummy (about 830 against 390)
+     - .ci/run on a clean clone, times in the design notes ("CI time with every
+       block extracted")
    * - 50 to 53
      - Findings on the plan of the four-quadrant variant (supply budget of the
        rectifiers, sign asymmetry, IOUT sink range, dead-zone crossing)

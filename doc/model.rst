@@ -17,13 +17,18 @@ With the inputs on the pins (CAL low), the output follows
 .. math::
 
    I_{out} = \frac{I_{in1} r_1(I_{in1}) \cdot I_{in2} r_2(I_{in2})}{I_{in3} r_3(I_{in3})}
-             \exp\frac{V_{os} - V_{trim}}{n_f V_T}
+             \exp\frac{V_{os} - V_{trim} + R_s (I_{in1} - I_{in3})(1 - I_{in2}/I_{in3})}{n_f V_T}
 
 where :math:`r_1` to :math:`r_3` are the channels' ratio errors against their
 value at 100 uA, interpolated linearly in :math:`\ln I` between six currents
 (1, 5, 20, 50, 100 and 200 uA) and held beyond them, :math:`V_T = kT/q` at the corner's
 temperature, and :math:`V_{trim}` is the sum of the weights of the set code bits
-plus the centring cell's weight while CEN is high.
+plus the centring cell's weight while CEN is high. :math:`R_s` is the quad's
+effective series resistance (emitter and wiring resistance and self-heating
+together): with a drop :math:`R_s I` on each diode, the two stacks differ by
+:math:`R_s (I_1 + I_2 - I_3 - I_4)`, which with :math:`I_4 \approx I_1 I_2 / I_3`
+is the term above. It is zero wherever Iin2 = Iin3 or Iin1 = Iin3, so the
+channel tables, which are taken there, hold none of it.
 
 While CAL is high the inputs are on the 50 uA reference and IOUT carries no
 current. The output copy then drives the comparison node K against the Iref
@@ -71,6 +76,11 @@ logs into the file.
      - slope and untrimmed offset
      - same, least squares of ln(Iout/ideal) against the trim voltage over
        codes 0, 1, 2, 4, 8, 16, 32 and 63
+   * - ``series_ohm``
+     - :math:`R_s`, the quad's effective series resistance
+     - same, code 32 at (5, 60, 200) and (200, 30, 100) uA, where the term is
+       −136.5 and +70 uA times :math:`R_s`: least squares through zero on the
+       gain left after the channel ratios and the gain at 100 uA are divided out
    * - ``table_a_*``, ``ratio1_*`` to ``ratio3_*``
      - channel ratio errors at 1, 5, 20, 50, 100 and 200 uA
      - same, code 32: Iin1 alone, Iin2 alone, then Iin2 and Iin3 together,
@@ -102,9 +112,7 @@ two neighbours.
 Left out of the model: the output clamp (Iin3 must stay positive, else the
 model stops with an error), the supplies, noise and mismatch. The sweeps of
 Iin1 and of Iin2 move Iout with them, so the output path's dependence on current
-is counted in :math:`r_1` and :math:`r_2`. The series-resistance term of the
-quad, which goes with (1 − Iin2/Iin3)(Iin1 − Iin3), is not separable into
-channel terms and is left out; it is under 0.6% by the architecture's budget.
+is counted in :math:`r_1` and :math:`r_2`.
 
 Agreement with the transistors
 ------------------------------

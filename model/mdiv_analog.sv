@@ -26,7 +26,7 @@ module mdiv_analog_model #(
   // only keeps ln() finite while an input is at zero
   localparam real FLOOR = 1e-12;
 
-  real temp_c, nf, vos_v, centre_v;
+  real temp_c, nf, vos_v, centre_v, series_ohm;
   real trim_v[6];
   real table_a[POINTS];
   real ratio[3 * POINTS];
@@ -35,7 +35,7 @@ module mdiv_analog_model #(
   real vt;
 
   // parameter file, one 'name = value' a line, each name exactly once
-  localparam int NAMES = 12 + 6 + 4 * POINTS;
+  localparam int NAMES = 13 + 6 + 4 * POINTS;
 
   function automatic string name_of(input int slot);
     case (slot)
@@ -51,10 +51,11 @@ module mdiv_analog_model #(
       9: return "sink_ratio";
       10: return "rk_ohm";
       11: return "cmp_offset_v";
+      12: return "series_ohm";
       default:
-        if (slot < 18) return $sformatf("trim_v_%0d", slot - 12);
-        else if (slot < 18 + POINTS) return $sformatf("table_a_%0d", slot - 18);
-        else return $sformatf("ratio%0d_%0d", (slot - 18) / POINTS, (slot - 18) % POINTS);
+        if (slot < 19) return $sformatf("trim_v_%0d", slot - 13);
+        else if (slot < 19 + POINTS) return $sformatf("table_a_%0d", slot - 19);
+        else return $sformatf("ratio%0d_%0d", (slot - 19) / POINTS, (slot - 19) % POINTS);
     endcase
   endfunction
 
@@ -93,9 +94,10 @@ module mdiv_analog_model #(
     sink_ratio = values[9];
     rk_ohm = values[10];
     cmp_offset_v = values[11];
-    for (int b = 0; b < 6; b++) trim_v[b] = values[12+b];
-    for (int k = 0; k < POINTS; k++) table_a[k] = values[18+k];
-    for (int k = 0; k < 3 * POINTS; k++) ratio[k] = values[18+POINTS+k];
+    series_ohm = values[12];
+    for (int b = 0; b < 6; b++) trim_v[b] = values[13+b];
+    for (int k = 0; k < POINTS; k++) table_a[k] = values[19+k];
+    for (int k = 0; k < 3 * POINTS; k++) ratio[k] = values[19+POINTS+k];
 
     if (nf <= 0.5 || rk_ohm <= 0 || loop_fc_hz <= 0 || loop_fc_cal_hz <= 0 || ref_ratio <= 0 || sink_ratio <= 0)
       $fatal(1, "mdiv model: %s holds a value out of range", PARAMS);
@@ -122,13 +124,17 @@ module mdiv_analog_model #(
     for (int b = 0; b < 6; b++) if (code[b]) vtrim += trim_v[b];
   endfunction
 
-  // iout = iin1*iin2/iin3 * channel ratios * exp((vos - vtrim)/(nf*vt)), or iref * ref_ratio * ... on the reference
+  // iout = iin1*iin2/iin3 * channel ratios * exp((vos - vtrim + series)/(nf*vt)), or iref * ref_ratio * ... on
+  // the reference, where the series term is zero; series = r*(iin1 - iin3)*(1 - iin2/iin3) is the drop of the
+  // quad's effective series resistance r, summed around the two stacks
   function automatic real target();
-    real gain;
+    real gain, series;
     gain = $exp((vos_v - vtrim(trim, cen)) / (nf * vt));
     if (cal) return iref * ref_ratio * gain;
     if (iin3 <= 0) $fatal(1, "mdiv model: iin3 = %g A is outside the model, which has no output clamp", iin3);
-    return iin1 * channel(1, iin1) * iin2 * channel(2, iin2) / (iin3 * channel(3, iin3)) * gain;
+    series = series_ohm * (iin1 - iin3) * (1 - iin2 / iin3);
+    return iin1 * channel(1, iin1) * iin2 * channel(2, iin2) / (iin3 * channel(3, iin3)) * gain
+           * $exp(series / (nf * vt));
   endfunction
 
   // output loop in the log domain: crossover and phase margin from the loop runs

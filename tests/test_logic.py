@@ -75,7 +75,7 @@ def test_missing_log_fails(tmp_path):
 
 # logic_cases
 
-def test_every_case_holds_the_forty_two_parameters_once(tmp_path):
+def test_every_case_holds_the_forty_three_parameters_once(tmp_path):
     for group, cases in logic_cases.GROUPS.items():
         count = logic_cases.write(str(tmp_path / group), cases())
         listing = (tmp_path / group / "cases.txt").read_text().splitlines()
@@ -83,7 +83,7 @@ def test_every_case_holds_the_forty_two_parameters_once(tmp_path):
         for index in (0, count - 1):
             lines = (tmp_path / group / f"case_{index:04d}.params").read_text().splitlines()
             names = [line.split(" = ")[0] for line in lines]
-            assert len(names) == len(set(names)) == 42
+            assert len(names) == len(set(names)) == 43
 
 
 def test_sweep_crosses_the_trim_range_in_quarter_steps():

@@ -80,12 +80,65 @@ def channel_log(bend=0.02):
 
 
 def test_channel_tables_known_answer():
-    currents, ratio1, ratio2, ratio3 = model_params.channel_tables(channel_log())
+    currents, ratio1, ratio2, ratio3, _ = model_params.channel_tables(channel_log())
     assert currents[0] == pytest.approx(1e-6)
     assert ratio1[0] == pytest.approx(1 + 0.02 * math.log(100), rel=1e-9)
     assert ratio2[0] == pytest.approx(1 - 0.01 * math.log(100), rel=1e-9)
     assert ratio3[0] == pytest.approx(1 + 0.005 * math.log(100), rel=1e-9)
     assert ratio1[4] == ratio2[4] == ratio3[4] == pytest.approx(1)
+
+
+def series_log(ohm, nf=1.02, points=((5e-6, 60e-6, 200e-6), (200e-6, 30e-6, 100e-6))):
+    """series lines of a quad with the channel tables of channel_log and the given series resistance"""
+    currents, ratio1, ratio2, ratio3, reference = model_params.channel_tables(channel_log())
+    lines = []
+    for number, (in1, in2, in3) in enumerate(points, 1):
+        channels = model_params.channel_ratio(currents, ratio1, in1) * model_params.channel_ratio(currents, ratio2, in2) \
+            / model_params.channel_ratio(currents, ratio3, in3)
+        series = ohm * (in1 - in3) * (1 - in2 / in3) / (nf * VT)
+        lines.append(f"series {number} {in1!r} {in2!r} {in3!r} {reference * channels * math.exp(series)!r}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("ohm", [0.8, -0.3])
+def test_series_fit_known_answer_and_sign(ohm):
+    tables = model_params.channel_tables(channel_log())
+    assert model_params.series_fit(series_log(ohm), tables, 1.02, VT) == pytest.approx(ohm, rel=1e-6)
+
+
+def test_series_fit_needs_two_points():
+    tables = model_params.channel_tables(channel_log())
+    with pytest.raises(ValueError):
+        model_params.series_fit(series_log(0.8, points=((5e-6, 60e-6, 200e-6),)), tables, 1.02, VT)
+
+
+def test_series_fit_garbled_line_fails():
+    tables = model_params.channel_tables(channel_log())
+    with pytest.raises(ValueError):
+        model_params.series_fit(series_log(0.8).replace("series 2 ", "series 2 1 "), tables, 1.02, VT)
+
+
+def test_series_fit_without_a_series_term_fails():
+    tables = model_params.channel_tables(channel_log())
+    points = ((100e-6, 60e-6, 100e-6), (50e-6, 100e-6, 100e-6))
+    with pytest.raises(ValueError):
+        model_params.series_fit(series_log(0.8, points=points), tables, 1.02, VT)
+
+
+def test_model_points_series_term(points_binary, tmp_path):
+    values = model_parameters()
+    values["series_ohm"] = 0.8
+    (tmp_path / "mdiv.params").write_text("".join(f"{k} = {v!r}\n" for k, v in values.items()))
+    (tmp_path / "points.txt").write_text("5e-06 6e-05 0.0002\n")
+    result = subprocess.run(["vvp", "-n", str(points_binary), "+code=32"], cwd=tmp_path, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stdout
+    vt = model_params.BOLTZMANN * 300.15 / model_params.CHARGE
+    nfvt = values["nf"] * vt
+    expected = 5e-6 * 60e-6 / 200e-6 * math.exp((values["vos_v"] - values["trim_v_5"] - values["centre_v"]) / nfvt) \
+        * math.exp(0.8 * (5e-6 - 200e-6) * (1 - 0.3) / nfvt)
+    rows = [line.split() for line in result.stdout.splitlines() if line.startswith("point ")]
+    assert float(rows[0][4]) == pytest.approx(expected, rel=1e-6)
 
 
 def test_channel_at_another_current_fails():
@@ -249,7 +302,7 @@ def model_parameters(vos=-2e-3, bend=0.0):
         values.update({f"ratio{channel}_{k}": 1 + (bend * math.log(100e-6 / c) if channel == 1 else 0.0)
                        for k, c in enumerate(currents)})
     values.update({"loop_fc_hz": 2e6, "loop_pm_deg": 70.0, "loop_fc_cal_hz": 2e6, "loop_pm_cal_deg": 70.0})
-    values.update({"ref_ratio": 1.0, "sink_ratio": 1.0, "rk_ohm": 164e3, "cmp_offset_v": 0.0})
+    values.update({"ref_ratio": 1.0, "sink_ratio": 1.0, "rk_ohm": 164e3, "cmp_offset_v": 0.0, "series_ohm": 0.0})
     return values
 
 

@@ -851,8 +851,11 @@ CI time with every block extracted
 
 With the quad and the OTA extracted, a clean-clone CI run took 29.2 minutes on
 8 cores and about 177 CPU-minutes. With all six analog blocks extracted it took
-39.2 minutes and 261 CPU-minutes (user and system time of ``.ci/run``), of which
-the sign-off run of the whole circuit took 35.5 minutes. The extracted netlists
+39.2 minutes and 261 CPU-minutes (user and system time of ``.ci/run``) on an
+otherwise idle machine, of which the sign-off run of the whole circuit took
+35.5 minutes; that run stopped at the model_points row (see "Model without the
+quad's series term"). The run of this revision, green, took 280 CPU-minutes
+and 62 minutes while another CI run and the datasheet runs shared the machine. The extracted netlists
 hold a device for every finger and every dummy: about 830 device instances
 against some 390 in the schematics (the mirror 325 against 80, the trim DAC 210
 against 136, the OTA 159 against 48), and a profile of a whole-circuit transient puts 77% of its time
@@ -905,3 +908,59 @@ example by an extraction of its own (``extracted`` in the configuration) that
 joins the parallel fingers of a device and drops the dummies whose terminals
 are all on one net, which would have to keep the kit's mismatch per finger in
 the mismatch runs.
+
+Mismatch away from typical
+--------------------------
+
+``make mismatch_corners`` runs the mismatch bench's 30 fixed-seed samples at
+slow_cold and fast_hot. Its runs so far, failures and cut-short runs too:
+
+.. list-table:: Mismatch bench away from typical, after calibration at 100 uA
+   :header-rows: 1
+
+   * - Netlist
+     - Corner
+     - Samples
+     - Sigma after calibration
+     - Range
+     - Untrimmed sigma
+   * - before this landing: quad and OTA extracted, reference copies at
+       360 um², pulse clock (outside CI)
+     - slow_cold
+     - 28 of 30 (19 and 26 stopped at a clock edge)
+     - 0.83%
+     - worst −2.15% (sample 21)
+     - not recorded
+   * - same
+     - fast_hot
+     - 30 of 30
+     - 0.63%
+     - worst −1.60% (sample 21)
+     - not recorded
+   * - quad and OTA extracted, copies at 720 um², PWL clock, 26 us run
+     - slow_cold
+     - 30 of 30
+     - 0.665%
+     - −1.22% to +1.28%
+     - 8.95%
+   * - all six extracted, 20 us run, 10 Gohm shunt
+     - slow_cold
+     - 30 of 30
+     - 0.798%
+     - −1.58% to +1.96%
+     - 8.90%
+   * - same
+     - fast_hot
+     - 17 of 30 finished, the run was stopped for CPU time
+     - 0.627% over the 17
+     - −1.03% to +1.05%
+     - 5.89% over the 17
+
+Sample 21, the worst at every corner before, reads −0.78% at slow_cold with
+the 720 um² copies (its K-sink copy ratio 0.9961 against 0.9945 before). The
+runs with the 10 Gohm shunt predate "Shunt conductance on the extracted
+blocks"; at 100 uA its leakage, a few nA at most by the mirror's figures,
+is under 0.01% of the currents (an estimate, not a run), and a full run of both
+corners with 1 Tohm is still to be made. The runs of the whole circuit with the
+followers and the comparator extracted draw other samples than the runs
+before, because ngspice draws each device's mismatch in netlist order.

@@ -409,8 +409,9 @@ extracted unless the row says otherwise. Every run named here exists.
        points from Iin1 = 5 uA up and runs the model at the same points and
        code; project row model_points, at most 0.5%. It does not reach a
        decision near a code boundary (row 41), which the logic bench covers
-     - model bench, row model_points: 0.227% at typical with the mirror and
-       trim DAC schematics, largest at (20, 60, 200) uA
+     - model bench, row model_points: 0.193%, 0.210% and 0.159% at typical,
+       slow_cold and fast_hot (clean-clone CI, all six extracted), after the
+       model took in the quad's series term; 0.675% at slow_cold before it
    * - 47
      - The clock-edge stall was unexplained, and the notes blamed the wrong
        thing
@@ -450,7 +451,8 @@ extracted unless the row says otherwise. Every run named here exists.
        follower points start from their own nodeset; the mismatch run is 20 us
        instead of 26; the channel_cascode fault is judged on the mirror alone.
        Not met: with all six blocks extracted a clean clone took 39.2 minutes
-       and 261 CPU-minutes, because the extracted netlists hold a device for
+       and 261 CPU-minutes on an idle machine (280 CPU-minutes for this
+       revision's green run), because the extracted netlists hold a device for
        every finger and dummy (about 830 against 390)
      - .ci/run on a clean clone, times in the design notes ("CI time with every
        block extracted")
@@ -549,5 +551,7 @@ extracted unless the row says otherwise. Every run named here exists.
        area a device to halve the spread at 5 uA, which costs headroom and
        pole frequency at C, or a second calibration point at low current; a
        row on the gain grid under mismatch comes with that change
-     - make maps (MAP_SEEDS 1 2, mirror, quad, OTA and trim DAC extracted),
-       the datasheet's sample maps
+     - make maps (MAP_SEEDS 1 2, mirror, quad, OTA and trim DAC extracted);
+       with all six extracted, the datasheet's sample maps: sample 26 (code
+       52) at most 2.49% after its calibration, largest at low Iin2 and Iin3,
+       sample 11 (code 37) at most 0.63%

@@ -120,41 +120,57 @@ Agreement with the transistors
 The ``model`` bench calibrates the transistors from a supply ramp with every
 input at 100 uA (``benches/model_cal.sp``, reset released at 4 us) and reads
 Iout from 16.5 to 17 us, then runs the model through the same sequence
-(``benches/model_tb.sv``). Figures from the model bench of ``signoff run
-signoff/mdiv.toml``, extracted quad and OTA, after calibration:
+(``benches/model_tb.sv``). It then holds the transistors' final code over the
+gain bench's points from Iin1 = 5 uA up, on the transistors
+(``benches/model_points.sp``) and on the model (``benches/model_points_tb.sv``),
+and prints the largest difference of Iout (``benches/model_points.py``, project
+row model_points, at most 0.5%). Figures from the model bench of a clean-clone
+CI run of this revision, all six analog blocks extracted, after calibration:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Code, transistors
-     - Code, model
-     - Iout, transistors
-     - Iout, model
+     - Code, transistors and model
+     - Iout at 100 uA, transistors
+     - Iout at 100 uA, model
      - Difference
+     - Largest difference over the gain points
+     - Where
+     - R_s
    * - typical
      - 32
-     - 32
-     - 100.31 uA
-     - 100.31 uA
-     - under 0.001%
+     - 100.280 uA
+     - 100.278 uA
+     - 0.002%
+     - 0.193%
+     - (5, 5.1, 17) uA
+     - 0.65 ohm
    * - slow_cold
      - 32
-     - 32
-     - 100.51 uA
-     - 100.50 uA
-     - 0.012%
+     - 100.475 uA
+     - 100.459 uA
+     - 0.016%
+     - 0.210%
+     - (5, 5.1, 17) uA
+     - 0.82 ohm
    * - fast_hot
      - 32
-     - 32
-     - 100.00 uA
-     - 100.01 uA
-     - 0.003%
+     - 99.983 uA
+     - 99.984 uA
+     - 0.002%
+     - 0.159%
+     - (5, 5, 10) uA
+     - 0.27 ohm
 
-Note that at the three corners the untrimmed offset is small and both searches
-end at the mid code. The decisions near a code boundary are covered by the
-logic bench, which sweeps the untrimmed offset across the trim range, not by
-this row.
+The comparison over the gain points reaches the channel tables between their
+currents and the series term, which is what the PFC half-cycle leans on. It
+does not reach a decision near a code boundary: at the three corners the
+untrimmed offset is small and both searches end at the mid code, so neither
+row shows a decision within a fraction of a code of its threshold. Those
+decisions are covered by the logic bench, which sweeps the untrimmed offset
+across the trim range. It does not reach Iin1 below 5 uA either, where the
+gain bench reports the 1 uA end apart, nor mismatch.
 
 PFC line half-cycle
 -------------------
@@ -165,8 +181,9 @@ line, 200 uA · \|sin(2π · 50 Hz · t)\|, for 10 ms, with Iin2 at 60 uA and Ii
 ``benches/pfc_post.py`` prints the largest \|Iout/ideal − 1\| where Iin1 is at
 least 5 uA, and the THD of the line current that Iout programs, that is the
 half-cycle unfolded to a full line period, harmonics 2 to 50 against the
-fundamental. Figures from the pfc bench of ``signoff run signoff/mdiv.toml``,
-model with the corner's parameters, after calibration:
+fundamental. Figures from the pfc bench of a clean-clone CI run of this
+revision, model with the corner's parameters from the six extracted blocks,
+after calibration:
 
 .. list-table::
    :header-rows: 1
@@ -177,16 +194,16 @@ model with the corner's parameters, after calibration:
      - THD of the line current
    * - typical
      - 32
-     - 0.41%
-     - 0.010%
+     - 0.32%
+     - 0.015%
    * - slow_cold
      - 32
-     - 0.58%
-     - 0.010%
+     - 0.56%
+     - 0.034%
    * - fast_hot
      - 32
-     - 0.31%
-     - 0.013%
+     - 0.28%
+     - 0.010%
 
 The planted fault ``channel_cascode`` puts channel 1's NMOS cascode gate on the
 fixed cascode level VCN instead of its replica level VN1. The copy then leaves

@@ -58,6 +58,7 @@ ROWS = {
     "supply_current": ("Supply current, VDDA and VDDL, inputs at 100 uA", "after"),
     "trim_span": ("Trim range, smaller end about code 32, input-referred", "none"),
     "model_agreement": ("Model against transistors, calibrated Iout at 100 uA", "after"),
+    "model_points": ("Model against transistors over the gain points, Iin1 from 5 uA, held code", "after"),
     "pfc_half_cycle": ("Gain error over a PFC line half-cycle, Iin1 of 5 uA and more (model)", "after"),
     "logic_bench": ("Failures of the self-checking calibration bench", "none"),
     "logic_reset": ("Unknown outputs after reset", "none"),

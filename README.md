@@ -32,40 +32,48 @@ Every analog block is drawn (`layout/`): the input mirrors, the diode quad,
 the followers, the OTA, the comparator and the trim DAC. Every transistor
 figure below comes from a run in which all six are extracted, with wire
 estimates only between the blocks, and the calibration logic runs as RTL in
-the transistor benches. The model figures come from the real-number model with each
+the transistor benches; the kit's standard cells inside the trim DAC's level
+shifters and beside the logic are simulated from the kit's SPICE netlists, so
+the sign-off report marks those rows "on the schematic". The model figures come from the real-number model with each
 corner's parameters, taken from block runs of the same netlists. The kit's
 typical models at 3.3 V and 27 C apply unless a corner is named. Each figure
 was made by `signoff run signoff/mdiv.toml` (the whole circuit, the model and
-the logic) or `signoff run signoff/mdiv_core.toml` (the drawn blocks alone),
+the logic) or `signoff run signoff/mdiv_core.toml` (the drawn blocks alone) in
+one clean-clone CI run of this revision,
 with the bench named in the last column; `signoff sim CONFIG BENCH --corner
 CORNER` repeats one of them.
 
 | Figure | Value | Limit | Corner | Calibration | Bench |
 |---|---|---|---|---|---|
-| largest gain error at four multiply and divide points | 0.37% | 4% | typical | after | function |
-| same, worst corner | 0.63% | 4% | slow_cold | after | function |
-| largest gain error, Iin1 5 to 200 uA, Iin2/Iin3 0.3 to 1.0, Iin3 5 to 200 uA | 0.64% to 0.96% | 4% (2% stretch) | all three, worst slow_cold | after | gain |
-| same at Iin1 = 1 uA (stretch) | 2.16% to 2.68% | 4% | all three, worst fast_hot | after | gain |
-| unity-gain error, sigma of 30 mismatch samples | 0.59% | 1.2% | typical | after | mismatch |
-| same | 7.76% | reported | typical | before (mid code) | mismatch |
-| least follower current at (200, 17, 17) uA, 30 samples | 11.8 uA | 5 uA | typical | after | mismatch |
-| least distance of the final code from 0 and 63, 30 samples | 15 codes | 4 codes | typical | after | mismatch |
+| largest gain error at four multiply and divide points | 0.34% | 4% | typical | after | function |
+| same, worst corner | 0.59% | 4% | slow_cold | after | function |
+| largest gain error, Iin1 5 to 200 uA, Iin2/Iin3 0.3 to 1.0, Iin3 5 to 200 uA | 0.42% to 0.96% | 4% (2% stretch) | all three, worst slow_cold | after | gain |
+| same at Iin1 = 1 uA (stretch) | 0.43% to 1.34% | 4% | all three, worst fast_hot | after | gain |
+| unity-gain error, sigma of 30 mismatch samples | 0.62% | 1.2% | typical | after | mismatch |
+| same | 7.70% | reported | typical | before (mid code) | mismatch |
+| least follower current at (200, 17, 17) uA, 30 samples | 13.1 uA | 5 uA | typical | after | mismatch |
+| least distance of the final code from 0 and 63, 30 samples | 11 codes | 4 codes | typical | after | mismatch |
 | THD, 100 kHz, Iin1 10 to 200 uA, Iin2/Iin3 = 0.45 | 0.52% to 0.77% | 2% | all three | after | thd |
-| OTA loop phase margin at Iout = 1.5 uA | 59.2° to 80.2° | 45° | all three | mid code | loop |
-| OTA loop phase margin at Iout = 200 uA | 82.4° to 90.0° | 45° | all three | mid code | loop |
-| follower loop phase margin, least point | 55.2° to 56.7° | 45° | all three | mid code | follower |
-| Iout against Iref 12 us after reset release | 0.04% to 0.54% | 1% | all three | after | cal |
+| OTA loop phase margin at Iout = 1.5 uA | 58.6° to 79.6° | 45° | all three | mid code | loop |
+| OTA loop phase margin at Iout = 200 uA | 81.0° to 89.8° | 45° | all three | mid code | loop |
+| follower loop phase margin, least point | 56.2° to 57.8° | 45° | all three | mid code | follower |
+| Iout against Iref 12 us after reset release | 0.02% to 0.53% | 1% | all three | after | cal |
 | supply current, inputs at 100 uA | 1.152 mA | 1.3 mA | typical | after | supply |
-| trim span, smaller end, input-referred | 8.85 mV to 9.32 mV | 8 mV | all three | none | trim |
+| trim span, smaller end, input-referred | 8.85 mV to 9.31 mV | 8 mV | all three | none | trim |
 | largest Vce of D2 and D3 | 0.91 V | 1.6 V | slow_cold | after | gain |
 | largest Vds difference, input device against its copy | 30.3 mV | 40 mV | slow_cold | after | gain |
 | largest IOUT over the supply ramp and with Iin3 = 0 | 434 uA | 500 uA | fast_hot | mid code | clamp |
 | comparator, wrong decisions on 50 nA at K | 0 | 0 | all three | none | cmp |
 | quad alone, log-domain error at (5, 60, 200) and (200, 5.1, 17) uA | 0.18% to 0.59% | 0.9% | all three | none | quad (mdiv_core) |
 | OTA alone, open-loop gain, least of Iout = 1.5, 50, 200 uA | 86.0 dB to 93.0 dB | 80 dB | all three, worst fast_hot | none | ota (mdiv_core) |
-| model against transistors, calibrated Iout at 100 uA (both end at code 32) | 0.0003% to 0.012% | 1% | all three | after | model |
-| model, PFC line half-cycle, largest error where Iin1 ≥ 5 uA | 0.31% to 0.58% | 4% | all three | after | pfc |
-| model, THD of the line current that Iout programs over the half-cycle | 0.010% to 0.013% | reported | all three | after | pfc |
+| mirrors alone, channel ratio 5 to 200 uA against 50 uA | 0.08% to 0.31% | 0.5% | all three, worst fast_hot | none | mirror (mdiv_core) |
+| followers alone with the quad, least loop phase margin | 55.5° to 56.0° | 45° | all three | none | follow_loop (mdiv_core) |
+| comparator alone, wrong decisions on 50 nA at K | 0 | 0 | all three | none | cmp (mdiv_core) |
+| trim DAC alone, largest step error, non-monotonic steps, centring step | 0.006 LSB, 0, 0.500 LSB | 0.5 LSB, 0, 0.25 to 0.75 LSB | all three | none | trim_dac (mdiv_core) |
+| model against transistors, calibrated Iout at 100 uA (both end at code 32) | 0.002% to 0.016% | 1% | all three | after | model |
+| model against transistors over the gain points from Iin1 = 5 uA, held code | 0.16% to 0.21% | 0.5% | all three | after | model |
+| model, PFC line half-cycle, largest error where Iin1 ≥ 5 uA | 0.28% to 0.56% | 4% | all three | after | pfc |
+| model, THD of the line current that Iout programs over the half-cycle | 0.010% to 0.034% | reported | all three | after | pfc |
 | logic bench around the model, failed checks in 1701 cases | 0 | 0 | RTL and model | all | logic |
 | unknown outputs after reset, RTL and routed netlist | 0 and 0 | 0 | RTL, gates | none | logic, flow |
 | routing violations of the calibration logic, sg13g2_stdcell | 0 | 0 | | | flow |

@@ -127,3 +127,20 @@ class Drawing:
 
     def write(self, path):
         self.layout.write(path)
+
+
+def um(value):
+    return round(float(value.rstrip("u")) * 1000)
+
+
+def mos(kind, w, l, ng, drain, gate, source, side="left"):
+    """a transistor of a row: PCell name, sizes and its drain, gate and source nets"""
+    return {"type": kind, "w": w, "l": l, "ng": ng, "d": drain, "g": gate, "s": source, "side": side}
+
+
+def pmos(*args):
+    return mos("pmosHV", *args)
+
+
+def nmos(*args):
+    return mos("nmosHV", *args)

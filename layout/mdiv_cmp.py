@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db  # noqa: E402
-from common import Drawing  # noqa: E402
+from common import Drawing, mos, nmos, pmos, um  # noqa: E402
 
 # spines on metal4: the analog nets in a channel along the left edge, the latch's along the right
 LEFT_ORDER = ["VSS", "VDDA", "K", "KBIAS", "PB", "KREF", "TAIL", "VY", "VG", "P1", "P2"]
@@ -24,18 +24,6 @@ ROW_SPACE = 4000
 GAP = 1000
 WELL = 600
 MARGIN = 1200
-
-
-def mos(kind, w, l, ng, drain, gate, source, side="left"):
-    return {"type": kind, "w": w, "l": l, "ng": ng, "d": drain, "g": gate, "s": source, "side": side}
-
-
-def pmos(*args):
-    return mos("pmosHV", *args)
-
-
-def nmos(*args):
-    return mos("nmosHV", *args)
 
 
 # eight strips of 39.74 um; with its seven bends the model's length of r_k is 323 um
@@ -104,10 +92,6 @@ ROWS = [(None, [R_K], None),
         ("VDDA", LATCH_P, ([], ["X1", "O1", "LCLK", "O2", "X2"])),
         ("VDDA", LOGIC_P, (["NQ", "NB"], ["O1", "D1", "NQ", "Q", "QB", "NB", "D2", "O2"])),
         ("VSS", LOGIC_N, ([], ["O1", "D1", "Q", "CMP", "VDDL", "QB", "D2", "O2"]))]
-
-
-def um(value):
-    return round(float(value.rstrip("u")) * 1000)
 
 
 def extent(item):

@@ -3,7 +3,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import Drawing  # noqa: E402
+from common import Drawing, mos, nmos, pmos, um  # noqa: E402
 
 RIGHT_PORTS = ["C", "COL2", "COL3", "MA", "K", "KBIAS", "PB", "VCP", "CASG", "CALH", "CALHB"]
 LEFT_PORTS = ["IIN1", "IIN2", "IIN3", "IREF", "IBIAS"]
@@ -26,22 +26,6 @@ CLEAR = 800
 ROW_SPACE = 4000
 GAP = 1200
 WELL = 600
-
-
-def mos(kind, w, l, ng, drain, gate, source):
-    return {"type": kind, "w": w, "l": l, "ng": ng, "d": drain, "g": gate, "s": source}
-
-
-def pmos(*args):
-    return mos("pmosHV", *args)
-
-
-def nmos(*args):
-    return mos("nmosHV", *args)
-
-
-def um(value):
-    return round(float(value.rstrip("u")) * 1000)
 
 
 def channel(index):

@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import Drawing  # noqa: E402
+from common import Drawing, mos, nmos, pmos, um  # noqa: E402
 
 PORTS = ["VDDA", "VSS", "C", "D", "MB", "IOUT", "K", "PB", "NB", "VCP", "CALH", "CALHB",
          "TRIMA", "TRIMB", "OUT", "G"]
@@ -24,28 +24,12 @@ GAP = 1200
 WELL = 600
 
 
-def mos(kind, w, l, ng, drain, gate, source):
-    return {"type": kind, "w": w, "l": l, "ng": ng, "d": drain, "g": gate, "s": source}
-
-
-def pmos(*args):
-    return mos("pmosHV", *args)
-
-
-def nmos(*args):
-    return mos("nmosHV", *args)
-
-
 def cmim(w, l, top, bottom):
     return {"type": "cmim", "w": w, "l": l, "top": top, "bottom": bottom}
 
 
 def rppd(w, l, a, b):
     return {"type": "rppd", "w": w, "l": l, "a": a, "b": b}
-
-
-def um(value):
-    return round(float(value.rstrip("u")) * 1000)
 
 
 # input pair in ABBA with end dummies, then the load in ABBA with end dummies

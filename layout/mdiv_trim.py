@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import Drawing  # noqa: E402
+from common import Drawing, um  # noqa: E402
 
 THICK_OXIDE = (44, 0)
 INVERTER = "sg13g2_inv_1"
@@ -46,10 +46,6 @@ def pmos(w, l, drain, gate, source):
 
 def nmos(w, l, drain, gate, source):
     return {"kind": "nmosHV", "w": w, "l": l, "d": drain, "g": gate, "s": source}
-
-
-def um(value):
-    return round(float(value.rstrip("u")) * 1000)
 
 
 def pattern():

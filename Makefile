@@ -12,7 +12,7 @@ all: build
 	python3 scripts/plot_transfer.py $(GAIN_RUN) doc/transfer.png
 
 # what the benches simulate: the logic and every drawn block; CI builds through this target too
-build: rtl layout
+build: rtl netlists
 
 rtl: build/rtl/mdiv_cal.vvp
 
@@ -59,6 +59,17 @@ DRAWN := mdiv_mirror mdiv_quad mdiv_follow mdiv_ota mdiv_cmp mdiv_trim
 layout: $(DRAWN:%=build/gds/%.gds)
 	for cell in $(DRAWN); do python3 layout/kit_rules.py build/gds/$$cell.gds || exit 1; done
 
+# the whole circuit's benches (signoff/mdiv.toml) simulate Magic's extraction of each block with the
+# fingers of a transistor joined and the shorted dummies dropped (layout/reduce.py), which the sign-off
+# tool matches to the schematic; each block's own rows (signoff/mdiv_core.toml, which sets no
+# extracted netlist, so that signoff extract writes Magic's) run on Magic's netlist as it is
+netlists: layout
+	signoff extract signoff/mdiv_core.toml $(DRAWN)
+	mkdir -p build/reduced
+	for cell in $(DRAWN); do \
+	  python3 layout/reduce.py build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
+	done
+
 build/gds/%.gds: layout/%.py layout/common.py
 	mkdir -p build/gds
 	$(KLAYOUT) -r $< -rd output=$@
@@ -69,7 +80,7 @@ pictures: layout
 	done
 
 # the quad alone, drawn and extracted
-quad: layout
+quad: netlists
 	for corner in $(CORNERS); do \
 	  signoff sim signoff/mdiv_core.toml quad --corner $$corner || exit 1; \
 	done
@@ -128,13 +139,12 @@ map_seeds:
 	python3 scripts/datasheet.py --pick-seeds
 
 # gain points of each sample at code 32 and at its own calibrated code, every block of the drawn core
-# from its extraction; summaries in build/maps.txt
+# from its extraction as the sign-off runs simulate it (build/reduced); summaries in build/maps.txt
 CORE_CELLS = $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/mdiv_core.toml", "rb"))["library"]["cells"])')
 
 maps: build $(MAP_SEEDS:%=build/corners/typical_seed_%.sp)
 	@test -n "$(MAP_SEEDS)" || { echo "maps: MAP_SEEDS is empty; set it to what make map_seeds prints" >&2; exit 1; }
 	@test -n "$(CORE_CELLS)" || { echo "maps: no cells read from signoff/mdiv_core.toml" >&2; exit 1; }
-	signoff extract signoff/mdiv_core.toml $(CORE_CELLS)
 	rm -f build/maps.txt
 	printf '%s\n' $(MAP_SEEDS) | xargs -P 2 -I SEED bash benches/maps.sh SEED $(CORE_CELLS) > build/maps.tmp
 	sort -n -k2 build/maps.tmp > build/maps.txt
@@ -143,7 +153,7 @@ maps: build $(MAP_SEEDS:%=build/corners/typical_seed_%.sp)
 
 # the datasheet's runs that the sign-off run does not make, summaries in build/datasheet.txt,
 # then its plots and doc/datasheet.rst; the table comes from the last signoff run of signoff/mdiv.toml
-datasheet: rtl layout maps
+datasheet: rtl netlists maps
 	test -f build/signoff/mdiv/spec/values.csv || { echo "datasheet: run signoff run signoff/mdiv.toml first" >&2; exit 1; }
 	rm -f build/datasheet.txt
 	$(EXTRA) trim_codes --corner typical,slow_cold,fast_hot -j $(JOBS) | tee -a build/datasheet.txt
@@ -151,4 +161,4 @@ datasheet: rtl layout maps
 	$(EXTRA) cal_trace --corner typical -j 1 | tee -a build/datasheet.txt
 	python3 scripts/datasheet.py --map-seeds "$(MAP_SEEDS)"
 
-.PHONY: all build rtl test check layout pictures quad legs crossings review mismatch_corners stalls flow map_seeds maps datasheet
+.PHONY: all build rtl test check layout netlists pictures quad legs crossings review mismatch_corners stalls flow map_seeds maps datasheet

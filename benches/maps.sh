@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # gain points of one mismatch sample at typical: calibrated from a supply ramp as in the gain bench,
 # then held at code 32 and at the found code; the further arguments name the blocks taken from
-# build/extracted
+# build/reduced
 set -euo pipefail
 
 seed=$1
@@ -17,8 +17,8 @@ cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$SIGNOFF_DIR/"
 # the extracted blocks are the further arguments
 swaps=(benches/core.sp=benches/sample_core.sp)
 for cell in "${@:2}"; do
-  test -s "build/extracted/$cell.spice" || { echo "maps: build/extracted/$cell.spice is missing" >&2; exit 1; }
-  swaps+=("cells/$cell.spice=build/extracted/$cell.spice")
+  test -s "build/reduced/$cell.spice" || { echo "maps: build/reduced/$cell.spice is missing" >&2; exit 1; }
+  swaps+=("cells/$cell.spice=build/reduced/$cell.spice")
 done
 
 python3 benches/compose.py benches/gain_cal.sp "$SIGNOFF_DIR/gain_cal.sp" "${swaps[@]}"

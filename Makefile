@@ -133,7 +133,7 @@ flow:
 
 # the mismatch samples of the datasheet's error maps: the largest untrimmed unity-gain error and the
 # median one among the 30 samples of the last sign-off run, in that order (make map_seeds prints them)
-MAP_SEEDS := 26 11
+MAP_SEEDS := 6 18
 
 map_seeds:
 	python3 scripts/datasheet.py --pick-seeds

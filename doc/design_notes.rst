@@ -854,20 +854,53 @@ With the quad and the OTA extracted, a clean-clone CI run took 29.2 minutes on
 39.2 minutes and 261 CPU-minutes (user and system time of ``.ci/run``) on an
 otherwise idle machine, of which the sign-off run of the whole circuit took
 35.5 minutes; that run stopped at the model_points row (see "Model without the
-quad's series term"). The run of this revision, green, took 280 CPU-minutes
-and 62 minutes while another CI run and the datasheet runs shared the machine. The extracted netlists
-hold a device for every finger and every dummy: about 830 device instances
-against some 390 in the schematics (the mirror 325 against 80, the trim DAC 210
-against 136, the OTA 159 against 48), and a profile of a whole-circuit transient puts 77% of its time
-in loading the devices. Three changes were made against it, each recorded
-above: the held-code and follower points start from their own nodeset, the
-mismatch run was shortened from 26 to 20 us with its figures unchanged (2
-samples, the calibrated error and follower currents to every printed digit,
-the untrimmed error within 0.03%), and the channel_cascode fault is judged on
-the mirror alone instead of three PFC runs. The aim of 30 minutes and 150
-CPU-minutes is not met. Summed run time of each bench, in minutes, from the
-two clean-clone runs (the run folders' first and last file, which on 8 cores
-with the tool's own parallelism is close to CPU time):
+quad's series term"). A green run took 280 CPU-minutes and 62 minutes while
+another CI run and the datasheet runs shared the machine. The extracted
+netlists hold a device for every finger and every dummy: about 830 device
+instances against some 390 in the schematics (the mirror 325 against 80, the
+trim DAC 210 against 136, the OTA 159 against 48), and a profile of a
+whole-circuit transient puts 77% of its time in loading the devices. Three
+changes were made against it first, each recorded above: the held-code and
+follower points start from their own nodeset, the mismatch run was shortened
+from 26 to 20 us with its figures unchanged (2 samples, the calibrated error
+and follower currents to every printed digit, the untrimmed error within
+0.03%), and the channel_cascode fault is judged on the mirror alone instead of
+three PFC runs. None of them brought the run near the aim of 30 minutes and
+150 CPU-minutes.
+
+The fourth change met it. ``make netlists`` takes Magic's extraction of each
+block (``signoff extract`` on signoff/mdiv_core.toml, which names no netlist of
+its own) and layout/reduce.py joins the fingers of each transistor into one
+instance with m equal to their count, averaging their diffusion areas so that
+the sums hold, and drops the devices whose terminals are all on one net. The
+whole circuit's configuration names the result as its extracted netlist, and
+the sign-off tool matches it to each schematic before it is simulated. The six
+blocks go from 840 device instances to 293 (the quad keeps its 48 units, see
+below). The wiring capacitances are unchanged. The function bench at typical
+took 1.6 CPU-minutes instead of 3.8, with every printed error within 0.0002%
+of the unreduced run (0.33552% against 0.33541% at its worst point).
+
+The joined transistor is exact without mismatch, since m multiplies a device
+of the same geometry, but not under it. The kit scales its MOS threshold and
+mobility mismatch by m·W·L, so those keep the spread of the whole area, while
+its 3 nm W and L spread is drawn once for the joined transistor instead of once
+a finger, which is the larger spread and the one the kit gives a multi-finger
+transistor drawn as one device. The npn13G2 units are left apart because the
+kit draws their 10% area mismatch once an instance, not scaled by m, so a
+joined diode of 12 units would spread 3.5 times too far. On the reduced
+netlists the 30 samples at typical read a sigma after calibration of 0.64%
+(0.62% on the unreduced ones), an untrimmed sigma of 9.40% (7.70%), a least
+follower current of 11.9 uA (13.1 uA) and a least code margin of 7 (11). The
+random draws differ between the two netlists, so single samples do not
+compare. The blocks' own rows in signoff/mdiv_core.toml keep Magic's netlist
+as extracted, so each block is still judged on its fingers.
+
+The clean-clone run of the reduced netlists took 14.1 minutes and
+88.7 CPU-minutes (user and system time of ``.ci/run``, 8 cores, empty HOME),
+with both configurations at SIGNOFF PASS. Summed run time of each bench, in
+minutes, from the clean-clone runs (the first and last file of each run
+folder; in the last column, each run's deck and log, which leave out the
+queue):
 
 .. list-table:: Bench run time in CI, summed over corners and samples
    :header-rows: 1
@@ -875,39 +908,47 @@ with the tool's own parallelism is close to CPU time):
    * - Bench
      - Quad and OTA extracted
      - All six extracted
+     - All six, reduced
    * - mismatch (30 samples)
      - 57
      - 85
+     - 28.4
    * - model
      - 17
      - 34
+     - 9.9
    * - follower
      - 12
      - 28
+     - 5.4
    * - thd
      - 12
      - 22
+     - 6.9
    * - gain
      - 26
      - 21
+     - 6.0
    * - pfc
      - 11
      - 14
+     - 4.4
    * - function
      - not recorded
      - 13
+     - 4.2
    * - clamp, loop, cal, supply, trim, cmp, logic, flow
      - not recorded
      - 33
+     - 11.6
+   * - blocks alone (signoff/mdiv_core.toml)
+     - not recorded
+     - not recorded
+     - 4.3
    * - channel_cascode fault
      - 11
      - seconds, on the mirror alone
-
-A later landing can cut the device count of the simulated netlists, for
-example by an extraction of its own (``extracted`` in the configuration) that
-joins the parallel fingers of a device and drops the dummies whose terminals
-are all on one net, which would have to keep the kit's mismatch per finger in
-the mismatch runs.
+     - seconds
 
 Mismatch away from typical
 --------------------------

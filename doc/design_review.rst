@@ -450,10 +450,13 @@ extracted unless the row says otherwise. Every run named here exists.
      - Each bench's time recorded before and after; the held-code and
        follower points start from their own nodeset; the mismatch run is 20 us
        instead of 26; the channel_cascode fault is judged on the mirror alone.
-       Not met: with all six blocks extracted a clean clone took 39.2 minutes
-       and 261 CPU-minutes on an idle machine (280 CPU-minutes for this
-       revision's green run), because the extracted netlists hold a device for
-       every finger and dummy (about 830 against 390)
+       With all six blocks extracted a clean clone took 39.2 minutes and 261
+       CPU-minutes, because Magic's netlists hold a device for every finger and
+       dummy (840 against about 390). The whole circuit now simulates them with
+       each transistor's fingers joined (m) and the shorted dummies dropped
+       (layout/reduce.py, 293 devices), matched to the schematic by the
+       sign-off tool: 14.1 minutes and 88.7 CPU-minutes, both configurations
+       at SIGNOFF PASS
      - .ci/run on a clean clone, times in the design notes ("CI time with every
        block extracted")
    * - 50 to 53

@@ -1,17 +1,10 @@
-"""Reduce Magic's extracted netlist of a drawn block to the one that the benches simulate.
+"""Magic's extracted netlist of a drawn block, reduced for simulation.
 
-The reduction that a PEX run's "parallel MOS" option makes, and nothing else:
-- the fingers of one MOS transistor (same model, gate, bulk, W and L, drain and source in either
-  order) become one instance with m = their count; their diffusion areas and perimeters are
-  averaged, so the sums are kept. The kit scales its MOS mismatch (delvto, factuo) by m*W*L, so
-  the reduced device keeps the mismatch of its whole area; its W and L draws (3 nm) are made once
-  for all fingers instead of once a finger, which is the larger spread.
-- a device whose terminals are all on one net (a shorted dummy) is dropped.
-- every npn13G2 stays one instance a unit: the kit draws its area mismatch (10%) once an
-  instance and does not scale it by m, so joined units would spread too far.
-Capacitors, resistors and the wiring capacitances pass through unchanged.
-
-    python3 layout/reduce.py build/extracted/mdiv_mirror.spice build/reduced/mdiv_mirror.spice
+The fingers of one MOS transistor become one instance with m = their count, with their diffusion
+areas averaged so that the sums hold, and devices with every terminal on one net are dropped.
+The kit scales its MOS threshold and mobility mismatch by m*W*L, so a joined transistor keeps the
+mismatch of its whole area, but draws its 3 nm W and L spread once instead of once a finger.
+npn13G2 units stay apart, because the kit draws their 10% area mismatch once an instance.
 """
 import sys
 

@@ -38,10 +38,11 @@ def test_fingers_in_both_orders_become_one_device_with_m_2():
 
 def test_areas_follow_their_nodes_and_keep_their_sums():
     nodes, params = [d for d in devices(reduced()[0]).values() if d[0][-1] == "sg13_hv_nmos"][0]
-    # drain A: 1.9p and 1.9p; source VSS: 3.4p and 1.9p, each written as the mean
-    assert reduce.number(params["ad"]) == pytest.approx(1.9e-12)
-    assert reduce.number(params["as"]) == pytest.approx(2.65e-12)
-    assert reduce.number(params["ps"]) == pytest.approx(15.53e-6)
+    # A side 1.9p in both fingers, VSS side 3.4p in both, whichever node a finger calls its drain
+    assert reduce.number(params["ad"]) == pytest.approx(1.9e-12, rel=1e-6, abs=0)
+    assert reduce.number(params["as"]) == pytest.approx(3.4e-12, rel=1e-6, abs=0)
+    assert reduce.number(params["pd"]) == pytest.approx(10.38e-6, rel=1e-6, abs=0)
+    assert reduce.number(params["ps"]) == pytest.approx(20.68e-6, rel=1e-6, abs=0)
 
 
 def test_the_same_fingers_listed_in_the_other_order_give_the_same_device():
@@ -63,9 +64,9 @@ def test_shorted_dummies_are_dropped_and_npn_units_kept_apart():
 
 
 def test_spice_numbers():
-    assert reduce.number("1.9p") == pytest.approx(1.9e-12)
-    assert reduce.number("10u") == pytest.approx(1e-5)
-    assert reduce.number("2meg") == pytest.approx(2e6)
+    assert reduce.number("1.9p") == pytest.approx(1.9e-12, rel=1e-6, abs=0)
+    assert reduce.number("10u") == pytest.approx(1e-5, rel=1e-6, abs=0)
+    assert reduce.number("2meg") == pytest.approx(2e6, rel=1e-6, abs=0)
     assert reduce.number("3") == 3
 
 

@@ -31,7 +31,11 @@ Results
 Every analog block is drawn (`layout/`): the input mirrors, the diode quad,
 the followers, the OTA, the comparator and the trim DAC. Every transistor
 figure below comes from a run in which all six are extracted, with wire
-estimates only between the blocks, and the calibration logic runs as RTL in
+estimates only between the blocks. The whole circuit's runs simulate Magic's
+extraction with the fingers of each transistor joined into one instance and
+the shorted dummies dropped (`layout/reduce.py`, `make netlists`), which the
+sign-off tool matches to the schematic; the blocks' own rows run on Magic's
+netlist as extracted. In each run the calibration logic runs as RTL in
 the transistor benches; the kit's standard cells inside the trim DAC's level
 shifters and beside the logic are simulated from the kit's SPICE netlists, so
 the sign-off report marks those rows "on the schematic". The model figures come from the real-number model with each
@@ -49,10 +53,10 @@ CORNER` repeats one of them.
 | same, worst corner | 0.59% | 4% | slow_cold | after | function |
 | largest gain error, Iin1 5 to 200 uA, Iin2/Iin3 0.3 to 1.0, Iin3 5 to 200 uA | 0.42% to 0.96% | 4% (2% stretch) | all three, worst slow_cold | after | gain |
 | same at Iin1 = 1 uA (stretch) | 0.43% to 1.34% | 4% | all three, worst fast_hot | after | gain |
-| unity-gain error, sigma of 30 mismatch samples | 0.62% | 1.2% | typical | after | mismatch |
-| same | 7.70% | reported | typical | before (mid code) | mismatch |
-| least follower current at (200, 17, 17) uA, 30 samples | 13.1 uA | 5 uA | typical | after | mismatch |
-| least distance of the final code from 0 and 63, 30 samples | 11 codes | 4 codes | typical | after | mismatch |
+| unity-gain error, sigma of 30 mismatch samples | 0.64% | 1.2% | typical | after | mismatch |
+| same | 9.40% | reported | typical | before (mid code) | mismatch |
+| least follower current at (200, 17, 17) uA, 30 samples | 11.9 uA | 5 uA | typical | after | mismatch |
+| least distance of the final code from 0 and 63, 30 samples | 7 codes | 4 codes | typical | after | mismatch |
 | THD, 100 kHz, Iin1 10 to 200 uA, Iin2/Iin3 = 0.45 | 0.52% to 0.77% | 2% | all three | after | thd |
 | OTA loop phase margin at Iout = 1.5 uA | 58.6° to 79.6° | 45° | all three | mid code | loop |
 | OTA loop phase margin at Iout = 200 uA | 81.0° to 89.8° | 45° | all three | mid code | loop |
@@ -117,6 +121,8 @@ OPEN means that all that failed is in `signoff/pending`.
 
 Further targets, outside CI: `make layout` builds the GDS of the drawn blocks
 and measures LU.b and the wide-metal spacing rules on it (layout/kit_rules.py),
+`make netlists` extracts them and writes the reduced netlists that the whole
+circuit's runs simulate,
 `make pictures` writes the layout PNGs, `make quad` runs the extracted quad
 alone at the three corners, `make legs` reruns the gain points with the quad's
 estimated leg resistance and heat, `make crossings` runs each block's shortest

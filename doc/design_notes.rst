@@ -996,6 +996,18 @@ slow_cold and fast_hot. Its runs so far, failures and cut-short runs too:
      - 0.627% over the 17
      - −1.03% to +1.05%
      - 5.89% over the 17
+   * - all six extracted and reduced, 1 Tohm shunt
+     - slow_cold
+     - 30 of 30
+     - 0.840%
+     - −2.02% to +1.51%
+     - 10.6%
+   * - same
+     - fast_hot
+     - 30 of 30
+     - 0.586%
+     - −1.39% to +1.00%
+     - 8.40%
 
 Sample 21, the worst at every corner before, reads −0.78% at slow_cold with
 the 720 um² copies (its K-sink copy ratio 0.9961 against 0.9945 before). The
@@ -1005,3 +1017,14 @@ is under 0.01% of the currents (an estimate, not a run), and a full run of both
 corners with 1 Tohm is still to be made. The runs of the whole circuit with the
 followers and the comparator extracted draw other samples than the runs
 before, because ngspice draws each device's mismatch in netlist order.
+
+On the reduced netlists (``make mismatch_corners``, 14.4 minutes and 65
+CPU-minutes with five runs at a time) every sample calibrates at both corners.
+The least follower current is 11.7 uA at slow_cold and 10.9 uA at fast_hot.
+The final codes spread wider at fast_hot (sigma 10.3 codes against 7.8 at
+slow_cold and 8.9 at typical), and sample 6, the one with the largest
+untrimmed error, ends at code 61 there, two codes from the end of the range.
+The trim_headroom row (at least 4 codes) is held at typical only, where the
+same sample ends at code 56, so the run reports it as missed at fast_hot and
+the make target stops with that row. Its calibrated error at fast_hot is still
+inside the range above. See the design review, row 62.

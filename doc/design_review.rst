@@ -11,7 +11,8 @@ the model, the PFC run and the logic's flow were built. Rows 45 to 49 and 54
 to 55 come from the review of the drawn core, the model and the datasheet, and
 rows 50 to 53 from the plan of the four-quadrant variant. An independent review
 of the whole analog floorplan, given only the specification, the architecture
-and the floorplan, gave rows 56 to 60. Each row gives the failing case, its severity, the fix and the run that
+and the floorplan, gave rows 56 to 60, and rows 61 and 62 came from the
+mismatch samples' error maps and the mismatch runs away from typical. Each row gives the failing case, its severity, the fix and the run that
 covers it. Figures are from the schematic at the typical corner unless a corner
 is named, after calibration, made by ``signoff sim signoff/mdiv.toml BENCH``
 with the bench named. From row 16 on, "extracted" marks a figure with the quad and the OTA drawn
@@ -557,4 +558,20 @@ extracted unless the row says otherwise. Every run named here exists.
      - make maps (MAP_SEEDS 1 2, mirror, quad, OTA and trim DAC extracted);
        with all six extracted, the datasheet's sample maps: sample 26 (code
        52) at most 2.49% after its calibration, largest at low Iin2 and Iin3,
-       sample 11 (code 37) at most 0.63%
+       sample 11 (code 37) at most 0.63%. On the reduced netlists, whose
+       samples draw anew, sample 6 (code 56) reads at most 3.33% and the
+       median sample 18 (code 27) 3.46% over the gain points after their
+       calibration, 4.66% at Iin1 = 1 uA
+   * - 62
+     - The trim range is nearly used up at fast_hot under mismatch
+     - ``make mismatch_corners`` on the reduced netlists: sample 6, the one
+       with the largest untrimmed error (−22.6% at typical), ends at code 61
+       at fast_hot, two codes from the end, and the codes spread with a sigma
+       of 10.3 there against 8.9 at typical. Every sample still calibrates
+     - medium: a sample a little further out would end at the range's end
+       and keep part of its offset; the trim_headroom row is held at typical
+       only, where the least margin is 7
+     - Not fixed in this landing. A wider trim span costs a coarser LSB, which
+       the calibration accuracy row limits; the margin at fast_hot is
+       recorded with the corner runs
+     - make mismatch_corners, design notes ("Mismatch away from typical")

@@ -144,3 +144,63 @@ def pmos(*args):
 
 def nmos(*args):
     return mos("nmosHV", *args)
+
+
+def row_risers(drawing, row, pins):
+    """Metal2 risers from each device pin of a row to its metal3 track, a via where the track is not
+    the bulk's; returns the reach (low, high) of every track that a riser lands on."""
+    ends = {}
+    for net, side, (x1, y1, x2, y2) in pins:
+        key = (side, net if (side, net) in row["tracks"] else row["bulk"])
+        t1, t2 = row["tracks"][key]
+        centre = (x1 + x2) // 2
+        if side == "up":
+            drawing.box("Metal2", centre - 200, y1, centre + 200, t2)
+        else:
+            drawing.box("Metal2", centre - 200, t1, centre + 200, y2)
+        if key[1] != row["bulk"]:
+            drawing.vias("Via2", centre - 200, t1, centre + 200, t2)
+        low, high = ends.get(key, (centre - 300, centre + 300))
+        ends[key] = (min(low, centre - 300), max(high, centre + 300))
+    return ends
+
+
+def row_ties(drawing, row, left, right, ends, tap="1u", well=600):
+    """Substrate or well ties under both bulk tracks of a row, stacked to metal3, and the row's n-well."""
+    for side in ("down", "up"):
+        t1, t2 = row["tracks"][(side, row["bulk"])]
+        if row["bulk"] == "VSS":
+            drawing.pcell("ptap1", {"w": f"{(right - left) / 1000:.2f}u", "l": tap}, left, t1)
+        else:
+            drawing.ntap(left, t1, right, t2)
+        drawing.stack("Metal1", "Metal3", left, t1, right, t2)
+        low, high = ends.get((side, row["bulk"]), (left, right))
+        ends[(side, row["bulk"])] = (min(low, left), max(high, right))
+    if row["bulk"] != "VSS":
+        drawing.box("NWell", left - well, row["base"] - well, right + well, row["top"] + well)
+
+
+def stack_row(bulk, items, below, above, y, extent, tap, spacing):
+    """A device row from y up: the bulk's tie track, the tracks of the nets below, the devices (extent
+    gives an item's reach below and above its line), the tracks of the nets above and a tie track."""
+    track, track_space, clear = spacing
+    row = {"bulk": bulk, "items": items, "base": y, "tracks": {}}
+    if bulk:
+        row["tracks"][("down", bulk)] = (y, y + tap)
+        y += tap + clear
+    for net in reversed(below):
+        row["tracks"][("down", net)] = (y, y + track)
+        y += track + track_space
+    y += clear - track_space
+    y += max(extent(item)[0] for item in items)
+    row["y"] = y
+    y += max(extent(item)[1] for item in items) + clear
+    for net in above:
+        row["tracks"][("up", net)] = (y, y + track)
+        y += track + track_space
+    if bulk:
+        y += clear - track_space
+        row["tracks"][("up", bulk)] = (y, y + tap)
+        y += tap
+    row["top"] = y
+    return row

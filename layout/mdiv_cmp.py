@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db  # noqa: E402
-from common import Drawing, mos, nmos, pmos, um  # noqa: E402
+from common import Drawing, mos, nmos, pmos, row_risers, row_ties, stack_row, um  # noqa: E402
 
 # spines on metal4: the analog nets in a channel along the left edge, the latch's along the right
 LEFT_ORDER = ["VSS", "VDDA", "K", "KBIAS", "PB", "KREF", "TAIL", "VY", "VG", "P1", "P2"]
@@ -136,27 +136,9 @@ def plan():
             # tracks of a mirrored order see the same neighbours
             below = [SHIELD] + below if below else below
             above = [SHIELD] + above
-        row = {"bulk": bulk, "items": items, "base": y, "tracks": {}}
-        if bulk:
-            row["tracks"][("down", bulk)] = (y, y + TAP)
-            y += TAP + CLEAR
-        for net in reversed(below):
-            row["tracks"][("down", net)] = (y, y + TRACK)
-            y += TRACK + TRACK_SPACE
-        y += CLEAR - TRACK_SPACE
-        y += max(extent(item)[0] for item in items)
-        row["y"] = y
-        y += max(extent(item)[1] for item in items) + CLEAR
-        for net in above:
-            row["tracks"][("up", net)] = (y, y + TRACK)
-            y += TRACK + TRACK_SPACE
-        if bulk:
-            y += CLEAR - TRACK_SPACE
-            row["tracks"][("up", bulk)] = (y, y + TAP)
-            y += TAP
-        row["top"] = y
+        row = stack_row(bulk, items, below, above, y, extent, TAP, (TRACK, TRACK_SPACE, CLEAR))
         rows.append(row)
-        y += ROW_SPACE
+        y = row["top"] + ROW_SPACE
     return rows
 
 
@@ -250,34 +232,9 @@ def draw(path):
             drawing.box("ThickGateOx", min(cell.left for cell in cells), min(cell.bottom for cell in cells),
                         max(cell.right for cell in cells), max(cell.top for cell in cells))
 
-        # risers on metal2 to the tracks on metal3
-        ends = {}
-        for net, side, (x1, y1, x2, y2) in pins:
-            key = (side, net if (side, net) in row["tracks"] else row["bulk"])
-            t1, t2 = row["tracks"][key]
-            centre = (x1 + x2) // 2
-            if side == "up":
-                drawing.box("Metal2", centre - 200, y1, centre + 200, t2)
-            else:
-                drawing.box("Metal2", centre - 200, t1, centre + 200, y2)
-            if key[1] != row["bulk"]:
-                drawing.vias("Via2", centre - 200, t1, centre + 200, t2)
-            low, high = ends.get(key, (centre - 300, centre + 300))
-            ends[key] = (min(low, centre - 300), max(high, centre + 300))
-
-        # well ties under the bulk tracks
+        ends = row_risers(drawing, row, pins)
         if row["bulk"]:
-            for side in ("down", "up"):
-                t1, t2 = row["tracks"][(side, row["bulk"])]
-                if row["bulk"] == "VSS":
-                    drawing.pcell("ptap1", {"w": f"{(right - left) / 1000:.2f}u", "l": "1u"}, left, t1)
-                else:
-                    drawing.ntap(left, t1, right, t2)
-                drawing.stack("Metal1", "Metal3", left, t1, right, t2)
-                low, high = ends.get((side, row["bulk"]), (left, right))
-                ends[(side, row["bulk"])] = (min(low, left), max(high, right))
-            if row["bulk"] != "VSS":
-                drawing.box("NWell", left - WELL, row["base"] - WELL, right + WELL, row["top"] + WELL)
+            row_ties(drawing, row, left, right, ends)
 
         # tracks reach their spines, the supplies both channels
         reach = {}

@@ -3,7 +3,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import Drawing, mos, nmos, pmos, um  # noqa: E402
+from common import Drawing, mos, nmos, pmos, row_ties, um  # noqa: E402
 
 RIGHT_PORTS = ["C", "COL2", "COL3", "MA", "K", "KBIAS", "PB", "VCP", "CASG", "CALH", "CALHB"]
 LEFT_PORTS = ["IIN1", "IIN2", "IIN3", "IREF", "IBIAS"]
@@ -209,19 +209,7 @@ def draw(path):
             low, high = ends.get((side, net), (centre - 300, centre + 300))
             ends[(side, net)] = (min(low, centre - 300), max(high, centre + 300))
 
-        # ties under the bulk tracks
-        for side in ("down", "up"):
-            t1, t2 = row["tracks"][(side, row["bulk"])]
-            if row["bulk"] == "VSS":
-                drawing.pcell("ptap1", {"w": f"{(row['right'] - left) / 1000:.2f}u", "l": f"{TAP / 1000:g}u"},
-                              left, t1)
-            else:
-                drawing.ntap(left, t1, row["right"], t2)
-            drawing.stack("Metal1", "Metal3", left, t1, row["right"], t2)
-            low, high = ends.get((side, row["bulk"]), (left, row["right"]))
-            ends[(side, row["bulk"])] = (min(low, left), max(high, row["right"]))
-        if row["bulk"] == "VDDA":
-            drawing.box("NWell", left - WELL, row["base"] - WELL, row["right"] + WELL, row["top"] + WELL)
+        row_ties(drawing, row, left, row["right"], ends, tap=f"{TAP / 1000:g}u")
 
         for (side, net), (low, high) in ends.items():
             key = row["bulk"] if net == row["bulk"] else level(net, row["shared"])

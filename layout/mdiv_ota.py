@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import Drawing, mos, nmos, pmos, um  # noqa: E402
+from common import Drawing, mos, nmos, pmos, row_risers, row_ties, stack_row, um  # noqa: E402
 
 PORTS = ["VDDA", "VSS", "C", "D", "MB", "IOUT", "K", "PB", "NB", "VCP", "CALH", "CALHB",
          "TRIMA", "TRIMB", "OUT", "G"]
@@ -118,27 +118,9 @@ def plan():
             down, up = sides(item)
             below += [net for net in down if net != bulk and net not in below]
             above += [net for net in up if net != bulk and net not in above]
-        row = {"bulk": bulk, "items": items, "base": y, "tracks": {}}
-        if bulk:
-            row["tracks"][("down", bulk)] = (y, y + TAP)
-            y += TAP + CLEAR
-        for net in reversed(below):
-            row["tracks"][("down", net)] = (y, y + TRACK)
-            y += TRACK + TRACK_SPACE
-        y += CLEAR - TRACK_SPACE
-        y += max(extent(item)[0] for item in items)
-        row["y"] = y
-        y += max(extent(item)[1] for item in items) + CLEAR
-        for net in above:
-            row["tracks"][("up", net)] = (y, y + TRACK)
-            y += TRACK + TRACK_SPACE
-        if bulk:
-            y += CLEAR - TRACK_SPACE
-            row["tracks"][("up", bulk)] = (y, y + TAP)
-            y += TAP
-        row["top"] = y
+        row = stack_row(bulk, items, below, above, y, extent, TAP, (TRACK, TRACK_SPACE, CLEAR))
         rows.append(row)
-        y += ROW_SPACE
+        y = row["top"] + ROW_SPACE
     return rows
 
 
@@ -233,34 +215,9 @@ def draw(path):
         left, right = start, cursor - GAP
         row["right"] = right
 
-        # risers on metal2 to the tracks on metal3
-        ends = {}
-        for net, side, (x1, y1, x2, y2) in pins:
-            key = (side, net if (side, net) in row["tracks"] else row["bulk"])
-            t1, t2 = row["tracks"][key]
-            centre = (x1 + x2) // 2
-            if side == "up":
-                drawing.box("Metal2", centre - 200, y1, centre + 200, t2)
-            else:
-                drawing.box("Metal2", centre - 200, t1, centre + 200, y2)
-            if key[1] != row["bulk"]:
-                drawing.vias("Via2", centre - 200, t1, centre + 200, t2)
-            low, high = ends.get(key, (centre - 300, centre + 300))
-            ends[key] = (min(low, centre - 300), max(high, centre + 300))
-
-        # well ties under the bulk tracks
+        ends = row_risers(drawing, row, pins)
         if row["bulk"]:
-            for side in ("down", "up"):
-                t1, t2 = row["tracks"][(side, row["bulk"])]
-                if row["bulk"] == "VSS":
-                    drawing.pcell("ptap1", {"w": f"{(right - left) / 1000:.2f}u", "l": "1u"}, left, t1)
-                else:
-                    drawing.ntap(left, t1, right, t2)
-                drawing.stack("Metal1", "Metal3", left, t1, right, t2)
-                low, high = ends.get((side, row["bulk"]), (left, right))
-                ends[(side, row["bulk"])] = (min(low, left), max(high, right))
-            if row["bulk"] != "VSS":
-                drawing.box("NWell", left - WELL, row["base"] - WELL, right + WELL, row["top"] + WELL)
+            row_ties(drawing, row, left, right, ends)
 
         # tracks reach their spine
         for (side, net), (t1, t2) in row["tracks"].items():

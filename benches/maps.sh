@@ -21,26 +21,17 @@ for cell in "${@:2}"; do
   swaps+=("cells/$cell.spice=build/reduced/$cell.spice")
 done
 
-python3 benches/compose.py benches/gain_cal.sp "$SIGNOFF_DIR/gain_cal.sp" "${swaps[@]}"
 # before calibration the logic holds code 32 with the centring unit off (cen low), as with CAL_EN low
-python3 benches/compose.py benches/gain_dc.sp "$SIGNOFF_DIR/gain_before.sp" "${swaps[@]}"
+compose_at_code gain_dc 32 gain_before "${swaps[@]}"
 sed -i "s|^\(xc .* core .*\) cen=1 |\1 cen=0 |" "$SIGNOFF_DIR/gain_before.sp"
 grep -q "^xc .* core .* cen=0 " "$SIGNOFF_DIR/gain_before.sp"
+
+code=$(calibrate "${swaps[@]}")
 python3 benches/same_draw.py "$SIGNOFF_DIR/gain_cal.sp" xdut.xanalog "$SIGNOFF_DIR/gain_before.sp" xc.xa >&2
-
-simulate gain_cal
-code=$(python3 benches/read_figure.py "$SIGNOFF_DIR/gain_cal.log" trim_code)
-done=$(python3 benches/read_figure.py "$SIGNOFF_DIR/gain_cal.log" cal_done)
-if [ "$done" != "1" ]; then
-  echo "maps: seed $seed did not finish its calibration, so its code is not held" >&2
-  exit 1
-fi
-
 own_nodeset gain_before
 simulate gain_before
-python3 benches/compose.py benches/gain_dc.sp "$SIGNOFF_DIR/gain_after.sp" "${swaps[@]}"
-sed -i "s|^\.param code=32$|.param code=$code|" "$SIGNOFF_DIR/gain_after.sp"
-grep -q "^\.param code=$code$" "$SIGNOFF_DIR/gain_after.sp"
+
+compose_at_code gain_dc "$code" gain_after "${swaps[@]}"
 own_nodeset gain_after
 simulate gain_after
 echo "seed $seed code $code extracted ${*:2}"

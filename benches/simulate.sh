@@ -11,27 +11,34 @@ simulate() {
 
 # calibration from a supply ramp at 50 ua, then the deck given with the found code held
 hold_code() {
-  local deck=$1 code done
-  python3 benches/compose.py benches/gain_cal.sp "$SIGNOFF_DIR/gain_cal.sp"
-  simulate gain_cal
-  code=$(python3 benches/read_figure.py "$SIGNOFF_DIR/gain_cal.log" trim_code)
-  done=$(python3 benches/read_figure.py "$SIGNOFF_DIR/gain_cal.log" cal_done)
-  if [ "$done" != "1" ]; then
-    echo "$deck: the calibration run did not finish, so its code is not held" >&2
-    exit 1
-  fi
-
+  local deck=$1 code
+  code=$(calibrate)
   compose_at_code "$deck" "$code"
   own_nodeset "$deck"
   simulate "$deck"
   echo "trim_code = $code"
 }
 
-# a held-code deck composed with the code given in place of code=32
+# the gain bench's calibration run, composed with the swaps given; prints the found code
+calibrate() {
+  local done
+  python3 benches/compose.py benches/gain_cal.sp "$SIGNOFF_DIR/gain_cal.sp" "$@"
+  simulate gain_cal
+  done=$(python3 benches/read_figure.py "$SIGNOFF_DIR/gain_cal.log" cal_done)
+  if [ "$done" != "1" ]; then
+    echo "the calibration run in $SIGNOFF_DIR did not finish, so its code is not held" >&2
+    exit 1
+  fi
+  python3 benches/read_figure.py "$SIGNOFF_DIR/gain_cal.log" trim_code
+}
+
+# a held-code deck composed with the code given in place of code=32, under its own name or the
+# one given, with the swaps given
 compose_at_code() {
-  python3 benches/compose.py "benches/$1.sp" "$SIGNOFF_DIR/$1.sp"
-  sed -i "s|^\.param code=32$|.param code=$2|" "$SIGNOFF_DIR/$1.sp"
-  grep -q "^\.param code=$2$" "$SIGNOFF_DIR/$1.sp"
+  local deck=$1 code=$2 out=${3:-$1}
+  python3 benches/compose.py "benches/$deck.sp" "$SIGNOFF_DIR/$out.sp" "${@:4}"
+  sed -i "s|^\.param code=32$|.param code=$code|" "$SIGNOFF_DIR/$out.sp"
+  grep -q "^\.param code=$code$" "$SIGNOFF_DIR/$out.sp"
 }
 
 # a composed deck's own circuit solved once, with its sources as written, and its node voltages

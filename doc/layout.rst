@@ -647,3 +647,50 @@ are at least 1.8 um from every VDDA well.
      - 14 buses at 1 um pitch
    * - shifter strip pitch
      - 11.1 um
+
+Netlists for simulation
+-----------------------
+
+Magic's extraction gives an instance for every finger and dummy, 840 devices
+for the six blocks. ``make netlists`` writes it with ``signoff extract`` on
+signoff/mdiv_core.toml and reduces it with ``layout/reduce.py`` for the whole
+circuit's runs: the fingers of a transistor (same model, gate, bulk, W and L,
+drain and source in either order) become one instance with m equal to their
+count and their diffusion areas averaged, and devices with every terminal on
+one net are dropped. That leaves 293 devices and every wiring capacitance.
+npn13G2 units are never joined, because the kit draws their area mismatch once
+an instance. The sign-off tool matches each reduced netlist to its schematic
+before it simulates it (``extracted`` in signoff/mdiv.toml). The blocks' own
+rows in signoff/mdiv_core.toml run on Magic's netlist as extracted.
+
+.. list-table:: Device instances before and after the reduction
+   :header-rows: 1
+
+   * - Block
+     - Extracted
+     - Shorted dummies dropped
+     - Simulated
+   * - mdiv_mirror
+     - 325
+     - 28
+     - 77
+   * - mdiv_quad
+     - 80
+     - 32
+     - 48
+   * - mdiv_follow
+     - 20
+     - 0
+     - 8
+   * - mdiv_ota
+     - 163
+     - 4
+     - 39
+   * - mdiv_cmp
+     - 44
+     - 0
+     - 40
+   * - mdiv_trim
+     - 210
+     - 72
+     - 81

@@ -24,14 +24,15 @@ xa4 DA DA VSS VSS sg13_hv_nmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * loop probe at the amplifier input, 0 v
 vlp PA PIN 0
 
-* compensation; rz gives the amplifier a proportional gain of 2 to 3 over the crossing, where the
-* loop is open, and trades the input lost there (fast_hot) against the margin at 5 ua (slow_cold)
-xrz GP CZ VSS rhigh w=0.5u l=36u
-xcc CZ VSS cap_cmim w=54u l=54u
+* compensation; rz gives the amplifier a proportional gain of several over the crossing, where the
+* loop is open, and trades the input lost there (fast_hot) against the margin at 5 ua (slow_cold).
+* it is p+ poly: high-resistance poly loses a fifth of its value at 125 c, where the gain is wanted
+xrz GP CZ VSS rppd w=0.5u l=260u
+xcc CZ VSS cap_cmim w=44u l=44u
 
-* follower gates apart: a replica pair of the followers' own sizes at about 4 na, so that each
-* follower sits just below conduction and carries the same 4 na at zero input
-xir GN PS VDDA VDDA sg13_hv_pmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+* follower gates apart: a replica pair of the followers' own sizes at about 5 na, so that each
+* follower sits just below conduction and carries the same 5 na at zero input
+xir GN PS VDDA VDDA sg13_hv_pmos w=0.3u l=30u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xrn GN GN MID VSS sg13_hv_nmos w=200u l=1u ng=20 as=60p ad=60p ps=420u pd=420u
 xrp GP GP MID MID sg13_hv_pmos w=100u l=1u ng=10 as=30p ad=30p ps=210u pd=210u
 xcf GN GP cap_cmim w=30u l=30u
@@ -99,8 +100,8 @@ xcn1 CX ND VSS VSS sg13_hv_nmos w=8u l=6u as=2.4p ad=2.4p ps=17u pd=17u
 xcn2 CX ND VSS VSS sg13_hv_nmos w=8u l=6u as=2.4p ad=2.4p ps=17u pd=17u
 xt1 NT PS VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xt2 NT NT VSS VSS sg13_hv_nmos w=10u l=2u as=3p ad=3p ps=21u pd=21u
-xt3 CX NT VSS VSS sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xt4 TH NT VSS VSS sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xt3 CX NT VSS VSS sg13_hv_nmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xt4 TH NT VSS VSS sg13_hv_nmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xt5 CX SB TH VSS sg13_hv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * cx held near the inverter's threshold by followers around it, so nanoamperes swing ca at once;

@@ -1,10 +1,12 @@
 * input rectifier alone: pin level, magnitude, through current and sign asymmetry from dc sweeps
 .include $ROOT/cells/mdiv_rect.spice
 .param vout=1.2
+* the first point starts near its solution: from scratch, some mismatch samples failed every
+* stepping method and stopped with gp above gn, where no current keeps the gap
+.nodeset v(pin)=1.4 v(xdut.gn)=2.4 v(xdut.gp)=1.4 v(xdut.mid)=1.7 v(xdut.cz)=1.4 v(xdut.pd)={vdd-1}
++ v(xdut.vn)=1.0 v(xdut.vp)={vdd-2.45} v(xdut.ts)=2.47 v(xdut.da)=0.8 v(xdut.cx)=1.9 v(xdut.ca)=0.1
+.option itl1=1000
 * rshunt: the followers' gates and the replica pair float on nanoamperes near zero input
-* the pair's gates start apart: from scratch some mismatch samples failed every stepping method
-* and stopped with gp above gn, where no current keeps the gap
-.nodeset v(pin)=1.4 v(xdut.gn)=2.5 v(xdut.gp)=1.4 v(xdut.mid)=1.8
 .option method=gear reltol=1e-6 rshunt=1e12
 
 vdda vdda 0 {vdd}

@@ -1,50 +1,41 @@
 * input rectifier alone: conveyor loop phase margin by the tian method at the amplifier input
 .include $ROOT/cells/mdiv_rect.spice
-.option method=gear reltol=1e-5 rshunt=1e12
+.option method=gear reltol=1e-5 rshunt=1e12 itl1=1000
 
 vdda vdda 0 {vdd}
-
-* one copy with voltage injection (the cell's 0 v probe between pin and amplifier input) and one
-* with current injection into the pin
-xa vdda pina half
-xb vdda pinb half
-iinj 0 pinb dc 0 ac 1
-
-.subckt half vdda pin
 xdut vdda 0 pin out s ibias mdiv_rect
 ib vdda ibias 10u
 xbd ibias ibias 0 0 sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
-* 5 pf at the pin, source included
+* 5 pf at the pin, source included; out into the core's input level
 iin 0 pin 1u
 cpin pin 0 5p
 vo out 0 1.2
-.ends
+
+* current injection into the pin; the voltage is injected by the cell's 0 v probe between the pin
+* and the amplifier input
+iinj 0 pin dc 0 ac 0
 
 .control
 set num_threads=1
 let pm_min = 180
 let lost_points = 0
-alter @v.xa.xdut.vlp[acmag] = 1
 
-* each point's operating point starts from the last one, and 200 ua of either sign is reached in
-* steps of 10 ua: in larger steps, -200 ua at slow_cold failed every stepping method and stopped
-* with the pair's gates reversed
+* one copy, injected twice: with two copies in one circuit some operating points at slow_cold
+* converged only by the transient fallback
 foreach point 1u 5u 200u -1u -5u -200u
-  if abs($point) gt 100e-6
-    foreach frac 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95
-      let now = $point*$frac
-      alter @i.xa.iin[dc] = $&now
-      alter @i.xb.iin[dc] = $&now
-      op
-    end
-  end
-  alter @i.xa.iin[dc] = $point
-  alter @i.xb.iin[dc] = $point
+  alter iin dc = $point
+  alter @v.xdut.vlp[acmag] = 1
+  alter iinj acmag = 0
   ac dec 40 1k 1g
-  let ia = v.xa.xdut.vlp#branch
-  let ib = v.xb.xdut.vlp#branch
-  let vb = v(pinb)
+  let ia = v.xdut.vlp#branch
+  set voltage_run = $curplot
+  alter @v.xdut.vlp[acmag] = 0
+  alter iinj acmag = 1
+  ac dec 40 1k 1g
+  let ia = {$voltage_run}.ia
+  let ib = v.xdut.vlp#branch
+  let vb = v(pin)
   let loopgain = -(ib*ib - ia*vb + ib)/(ib*ib - ia*vb)
   let mag = db(loopgain)
   let phase = 180/pi*cph(loopgain)
@@ -67,6 +58,7 @@ foreach point 1u 5u 200u -1u -5u -200u
     let pm_min = pm
   end
 end
+
 * a point whose operating point left regulation gives no figure, so the row fails
 if lost_points eq 0
   echo "pm_min_deg = $&pm_min"

@@ -31,11 +31,13 @@ xrz GP CZ VSS rppd w=0.5u l=260u
 xcc CZ VSS cap_cmim w=44u l=44u
 
 * follower gates apart: a replica pair of the followers' own sizes at about 5 na, so that each
-* follower sits just below conduction and carries the same 5 na at zero input
+* follower sits just below conduction and carries the same 5 na at zero input. the amplifier moves
+* gn through xcf, against gn's own capacitance: on the falling ramp at fast_hot, 1.35 pf lost 0.80 ua
+* at the pin and 3 pf 0.75 ua
 xir GN PS VDDA VDDA sg13_hv_pmos w=0.3u l=30u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xrn GN GN MID VSS sg13_hv_nmos w=200u l=1u ng=20 as=60p ad=60p ps=420u pd=420u
 xrp GP GP MID MID sg13_hv_pmos w=100u l=1u ng=10 as=30p ad=30p ps=210u pd=210u
-xcf GN GP cap_cmim w=30u l=30u
+xcf GN GP cap_cmim w=45u l=45u
 
 * start-up: while the pin sits far under vx, da falls and xs3 lifts gn. gn is otherwise charged by
 * xir alone, and after a supply ramp the pair would take about a millisecond to open

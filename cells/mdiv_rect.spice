@@ -103,8 +103,10 @@ xcn2 CX ND VSS VSS sg13_hv_nmos w=8u l=6u as=2.4p ad=2.4p ps=17u pd=17u
 xt1 NT PS VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xt2 NT NT VSS VSS sg13_hv_nmos w=10u l=2u as=3p ad=3p ps=21u pd=21u
 xt3 CX NT VSS VSS sg13_hv_nmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xt4 TH NT VSS VSS sg13_hv_nmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xt5 CX SB TH VSS sg13_hv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* the switch sits under its source, away from cx: on cx its gate's edge kicked s back for 10 ns
+* at fast_hot
+xt4 CX NT TH VSS sg13_hv_nmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xt5 TH SB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * cx held near the inverter's threshold by followers around it, so nanoamperes swing ca at once;
 * the inverter is long to keep its own current under 1 ua

@@ -1,8 +1,9 @@
 * input rectifier alone: pin level, magnitude, through current and sign asymmetry from dc sweeps
 .include $ROOT/cells/mdiv_rect.spice
 .param vout=1.2
-* the first point starts near its solution: from scratch, some mismatch samples failed every
-* stepping method and stopped with gp above gn, where no current keeps the gap
+* the sweeps run down from +200 ua and start near a solution: from scratch at -200 ua, some
+* mismatch samples failed every stepping method and stopped with gp above gn, where no current
+* keeps the gap
 .nodeset v(pin)=1.4 v(xdut.gn)=2.4 v(xdut.gp)=1.4 v(xdut.mid)=1.7 v(xdut.cz)=1.4 v(xdut.pd)={vdd-1}
 + v(xdut.vn)=1.0 v(xdut.vp)={vdd-2.45} v(xdut.ts)=2.47 v(xdut.da)=0.8 v(xdut.cx)=1.9 v(xdut.ca)=0.1
 .option itl1=1000
@@ -31,8 +32,8 @@ let err_max = 0
 foreach level 0.9 1.5
   alterparam vout = $level
   reset
-  dc iin -200u 200u 5u
-  let ix = vector(81)*5e-6 - 200e-6
+  dc iin 200u -200u -5u
+  let ix = 200e-6 - vector(81)*5e-6
   if minimum(v(pin)) lt pin_low
     let pin_low = minimum(v(pin))
   end
@@ -57,7 +58,7 @@ echo "magnitude_err_max_pct = $&err_max"
 * mismatch samples and stopped with the pair's gates reversed
 alterparam vout = 1.2
 reset
-dc iin -200u 200u 5u
+dc iin 200u -200u -5u
 let ip = i(v.xdut.vfp)
 let in = i(v.xdut.vfn)
 let through_na = 1e9*ip[40]
@@ -65,7 +66,7 @@ if in[40] gt ip[40]
   let through_na = 1e9*in[40]
 end
 echo "through_na = $&through_na"
-let asymmetry_pct = 100*(i(vo)[60] - i(vo)[20])/100e-6
+let asymmetry_pct = 100*(i(vo)[20] - i(vo)[60])/100e-6
 echo "asymmetry_pct = $&asymmetry_pct"
 .endc
 .end

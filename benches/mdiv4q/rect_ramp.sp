@@ -47,5 +47,12 @@ let s_fall_ua = -6 + 0.75*(t_fall - 2e-6)*1e6
 let s_rise_ua = 6 - 0.75*(t_rise - 22e-6)*1e6
 echo "s_fall_ua = $&s_fall_ua"
 echo "s_rise_ua = $&s_rise_ua"
+
+* s must change exactly twice, once on each ramp
+let above = s_half gt 0
+let last = length(above) - 1
+let changes = abs(above[1,last] - above[0,last-1])
+let s_edges = mean(changes)*last
+echo "s_edges = $&s_edges"
 .endc
 .end

@@ -67,14 +67,14 @@ xnck PD VK NCC VSS sg13_hv_nmos w=160u l=2u ng=8 as=48p ad=48p ps=328u pd=328u
 xk1 VK VK VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xk2 VK NT VSS VSS sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
-* nmos cascode gate from a replica at one fortieth: the copy's vds follows the diode's vgs from 5
+* nmos cascode gate from a replica at one eightieth: the copy's vds follows the diode's vgs from 5
 * to 200 ua, where a fixed gate left either the copy's cascode or the diode out of saturation at
 * fast_hot. xr6 keeps 10 na in it at zero input
-xr1 RH ND VSS VSS sg13_hv_nmos w=8u l=6u as=2.4p ad=2.4p ps=17u pd=17u
-xr2 RH RH VDDA VDDA sg13_hv_pmos w=10u l=1u as=3p ad=3p ps=21u pd=21u
-xr3 VN RH VDDA VDDA sg13_hv_pmos w=10u l=1u as=3p ad=3p ps=21u pd=21u
-xr4 VN VN VN1 VSS sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xr5 VN1 VN1 VSS VSS sg13_hv_nmos w=8u l=6u as=2.4p ad=2.4p ps=17u pd=17u
+xr1 RH ND VSS VSS sg13_hv_nmos w=4u l=6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xr2 RH RH VDDA VDDA sg13_hv_pmos w=5u l=1u as=1.5p ad=1.5p ps=11u pd=11u
+xr3 VN RH VDDA VDDA sg13_hv_pmos w=5u l=1u as=1.5p ad=1.5p ps=11u pd=11u
+xr4 VN VN VN1 VSS sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xr5 VN1 VN1 VSS VSS sg13_hv_nmos w=4u l=6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xr6 VN PS VDDA VDDA sg13_hv_pmos w=0.3u l=8u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * standby of about 20 na through both mirrors, taken off again at out; it holds nd and pd near
@@ -87,12 +87,12 @@ xpd PD PD VDDA VDDA sg13_hv_pmos w=400u l=4u ng=16 as=120p ad=120p ps=816u pd=81
 xpo POS PD VDDA VDDA sg13_hv_pmos w=400u l=4u ng=16 as=120p ad=120p ps=816u pd=816u
 xpoc OUT VP POS VDDA sg13_hv_pmos w=200u l=2u ng=10 as=60p ad=60p ps=410u pd=410u
 
-* pmos cascode gate from a replica at one fortieth
-xq1 QH PD VDDA VDDA sg13_hv_pmos w=10u l=4u as=3p ad=3p ps=21u pd=21u
-xq2 QH QH VSS VSS sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xq3 VP QH VSS VSS sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xq4 QP1 QP1 VDDA VDDA sg13_hv_pmos w=10u l=4u as=3p ad=3p ps=21u pd=21u
-xq5 VP VP QP1 VDDA sg13_hv_pmos w=5u l=2u as=1.5p ad=1.5p ps=11u pd=11u
+* pmos cascode gate from a replica at one eightieth
+xq1 QH PD VDDA VDDA sg13_hv_pmos w=5u l=4u as=1.5p ad=1.5p ps=11u pd=11u
+xq2 QH QH VSS VSS sg13_hv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xq3 VP QH VSS VSS sg13_hv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xq4 QP1 QP1 VDDA VDDA sg13_hv_pmos w=5u l=4u as=1.5p ad=1.5p ps=11u pd=11u
+xq5 VP VP QP1 VDDA sg13_hv_pmos w=2.5u l=2u as=0.75p ad=0.75p ps=6u pd=6u
 xq6 VP NT VSS VSS sg13_hv_nmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * sign comparator: |i|/40 from pd less twice the positive half's 1/40 from nd, against 25 na

@@ -40,9 +40,14 @@ xswn IN PN IOUT VSS sg13_hv_nmos w=40u l=1u ng=4 as=12p ad=12p ps=81u pd=81u
 * sink path, p = 1; g stays under 1.5 V, so an nmos alone passes it
 xsws IN P G VSS sg13_hv_nmos w=40u l=1u ng=4 as=12p ad=12p ps=81u pd=81u
 
-* sink held off while p = 0
-xoffg G PN VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xoffc VC2 PN VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* sink kept alive while p = 0: 1.25 ua into g and the copy's current dumped to vdda, so that p can
+* turn on at 1.5 ua without first charging some 12 pF of pair gates from ground, which took 2 us
+* and then overshot by 90%
+xka1 KA PBS VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=5u pd=5u
+xka2 G P KA VDDA sg13_hv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xdump D3 P VDDA VDDA sg13_hv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=5u pd=5u
+* copy to iout, p = 1: 20 mV at 434 ua and iout = 1.2 V
+xswo IOUT P D3 VSS sg13_hv_nmos w=100u l=0.5u ng=10 as=30p ad=30p ps=201u pd=201u
 
 * sink pair, one sign only: 1920 um2 each gives sigma(dvt) 0.16 mV from the kit's 7 mV um, and
 * w/l 13 keeps gm/id near 5 at 100 ua, so that it costs under 0.1% of current
@@ -55,7 +60,7 @@ xmc2 M VC2 B VSS sg13_hv_nmos w=200u l=2u ng=20 as=60p ad=60p ps=401u pd=401u
 
 * upper cascode takes the top of iout's swing: across xmc2 alone, 2.6 V drew 0.25% of impact
 * ionization current at 1.5 ua, fast_hot
-xmc3 IOUT VH M VSS sg13_hv_nmos w=200u l=2u ng=20 as=60p ad=60p ps=401u pd=401u
+xmc3 D3 VH M VSS sg13_hv_nmos w=200u l=2u ng=20 as=60p ad=60p ps=401u pd=401u
 xt3 VH PBS VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.2p ad=1.2p ps=9u pd=9u
 xh1 VH VH H1 VSS sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=5u pd=5u
 xh2 H1 H1 H2 VSS sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=5u pd=5u

@@ -5,17 +5,17 @@
 vrst rst_s 0 pwl(0 0 4u 0 4.005u {vddl})
 vcal cal_s 0 pwl(0 0 1u {vddl})
 
-* points held 3 us each from 13 us: (x, y, 100) with x, y = +-100, then (x, y, 200) with
-* x = +-5, y = +-60; the signs go ++, -+, --, +- at each
-iix 0 nx pwl(0 100u 16u 100u 16.1u -100u 22u -100u 22.1u 100u 25u 100u 25.1u 5u 28u 5u 28.1u -5u
-+ 34u -5u 34.1u 5u)
-iiy 0 ny pwl(0 100u 19u 100u 19.1u -100u 25u -100u 25.1u 60u 31u 60u 31.1u -60u)
-iiz 0 nz pwl(0 100u 25u 100u 25.1u 200u)
+* points held 4 us each from 13 us, with 0.5 us edges: (x, y, 100) with x, y = +-100 in the sign
+* order ++, +-, --, -+, then (x, y, 200) with x = +-5, y = +-60 in the order -+, --, +-, ++, so
+* that one sign changes at a time
+iix 0 nx pwl(0 100u 21u 100u 21.5u -100u 29u -100u 29.5u -5u 37u -5u 37.5u 5u)
+iiy 0 ny pwl(0 100u 17u 100u 17.5u -100u 25u -100u 25.5u 60u 33u 60u 33.5u -60u 41u -60u 41.5u 60u)
+iiz 0 nz pwl(0 100u 29u 100u 29.5u 200u)
 
 .control
 set num_threads=1
 save vmx#branch vmy#branch vmz#branch vmo#branch done vddl t0 t1 t2 t3 t4 t5 sx sy
-tran 20n 37u 0 5n
+tran 20n 45u 0 5n
 meas tran vl find v(vddl) at=13u
 meas tran b0 find v(t0) at=13u
 meas tran b1 find v(t1) at=13u
@@ -30,7 +30,7 @@ let cal_done = done_level gt 0.5*vl
 echo "cal_done = $&cal_done"
 let err = 100*(i(vmo)*i(vmz)/(i(vmx)*i(vmy)) - 1)
 let emax = 0
-foreach stop 16u 19u 22u 25u 28u 31u 34u 37u
+foreach stop 17u 21u 25u 29u 33u 37u 41u 45u
   let start = $stop - 1u
   meas tran e avg err from=$&start to=$stop
   meas tran io find i(vmo) at=$stop

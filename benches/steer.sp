@@ -37,7 +37,7 @@ foreach iin 1.5u 3u 10u 30u 100u 200u 300u 434u
   op
   let e_lo = 100*(-i(vo2)/i(vo1) - 1)
   let e_hi = 100*(-i(vo4)/i(vo3) - 1)
-  echo "point $iin: drop $&v(n1) $&v(n3) r $&v(x2.r) sourced $&i(vo1) $&i(vo3) sunk $&i(vo2) $&i(vo4) error $&e_lo $&e_hi a $&v(x2.a) $&v(x4.a) b $&v(x2.b) $&v(x4.b) g $&v(x2.g)"
+  echo "point $iin: vh $&v(x4.vh) m $&v(x4.m) drop $&v(n1) $&v(n3) r $&v(x2.r) sourced $&i(vo1) $&i(vo3) sunk $&i(vo2) $&i(vo4) error $&e_lo $&e_hi a $&v(x2.a) $&v(x4.a) b $&v(x2.b) $&v(x4.b) g $&v(x2.g)"
   if abs(e_lo) gt err_max
     let err_max = abs(e_lo)
   end

@@ -40,12 +40,13 @@ xswn IN PN IOUT VSS sg13_hv_nmos w=40u l=1u ng=4 as=12p ad=12p ps=81u pd=81u
 * sink path, p = 1; g stays under 1.5 V, so an nmos alone passes it
 xsws IN P G VSS sg13_hv_nmos w=40u l=1u ng=4 as=12p ad=12p ps=81u pd=81u
 
-* sink kept alive while p = 0: 1.25 ua into g and the copy's current dumped to vdda, so that p can
-* turn on at 1.5 ua without first charging some 12 pF of pair gates from ground, which took 2 us
-* and then overshot by 90%
+* sink kept alive while p = 0: 1.25 ua into g and the copy's current dumped into the vh stack, so
+* that p can turn on at 1.5 ua without first charging some 12 pF of pair gates from ground, which
+* took 2 us and then overshot by 90%. a dump to vdda left d3 1.8 V above iout, and its charge
+* gave a 600 ua spike of a few ns at every turn-on
 xka1 KA PBS VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=5u pd=5u
 xka2 G P KA VDDA sg13_hv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xdump D3 P VDDA VDDA sg13_hv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=5u pd=5u
+xdump H1 PN D3 VSS sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=5u pd=5u
 * copy to iout, p = 1: 20 mV at 434 ua and iout = 1.2 V
 xswo IOUT P D3 VSS sg13_hv_nmos w=100u l=0.5u ng=10 as=30p ad=30p ps=201u pd=201u
 
@@ -54,17 +55,19 @@ xswo IOUT P D3 VSS sg13_hv_nmos w=100u l=0.5u ng=10 as=30p ad=30p ps=201u pd=201
 xmn1 A G VSS VSS sg13_hv_nmos w=160u l=12u ng=16 as=48p ad=48p ps=321u pd=321u
 xmn2 B G VSS VSS sg13_hv_nmos w=160u l=12u ng=16 as=48p ad=48p ps=321u pd=321u
 
-* cascodes, wide to stay near weak inversion, so that the amplifiers' outputs stay inside their swing
-xmc1 G VC1 A VSS sg13_hv_nmos w=200u l=2u ng=20 as=60p ad=60p ps=401u pd=401u
-xmc2 M VC2 B VSS sg13_hv_nmos w=200u l=2u ng=20 as=60p ad=60p ps=401u pd=401u
+* cascodes, wide to stay near weak inversion: at 434 ua, fast_hot and iout = 1.2 V, xmc2 at half
+* this width left saturation and its amplifier ran out of swing
+xmc1 G VC1 A VSS sg13_hv_nmos w=400u l=2u ng=40 as=120p ad=120p ps=801u pd=801u
+xmc2 M VC2 B VSS sg13_hv_nmos w=400u l=2u ng=40 as=120p ad=120p ps=801u pd=801u
 
 * upper cascode takes the top of iout's swing: across xmc2 alone, 2.6 V drew 0.25% of impact
-* ionization current at 1.5 ua, fast_hot
+* ionization current at 1.5 ua, fast_hot. vh sits near 2.4 V there, so that m stays 0.35 V above
+* b at 434 ua
 xmc3 D3 VH M VSS sg13_hv_nmos w=200u l=2u ng=20 as=60p ad=60p ps=401u pd=401u
 xt3 VH PBS VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.2p ad=1.2p ps=9u pd=9u
-xh1 VH VH H1 VSS sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=5u pd=5u
-xh2 H1 H1 H2 VSS sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=5u pd=5u
-xh3 H2 H2 VSS VSS sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=5u pd=5u
+xh1 VH VH H1 VSS sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=9u pd=9u
+xh2 H1 H1 H2 VSS sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=9u pd=9u
+xh3 H2 H2 VSS VSS sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=9u pd=9u
 
 * drain level r: one vgs below g, at a current density some 200 times under the pair's at 1.5 ua,
 * so a sits 0.11 to 0.17 V above ground there and follows the pair's vdsat up to 434 ua

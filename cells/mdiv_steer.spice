@@ -33,12 +33,35 @@ xon2 P CDB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpip PN P VDDA VDDA sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=9u pd=9u
 xpin PN P VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=5u pd=5u
 
+* break before make: each path's switch turns on only once p and its delayed copy pd agree, so
+* the two paths never conduct together. the switch drivers are weak on purpose: with 0.5 ns edges
+* the switches' gate charge reached iout as a 500 ua spike
+xdl1p PDN P VDDA VDDA sg13_hv_pmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xdl1n PDN P VSS VSS sg13_hv_nmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xdlc PDN VSS cap_cmim w=10u l=10u
+xdl2p PD PDN VDDA VDDA sg13_hv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xdl2n PD PDN VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* source path on: nor(p, pd)
+xsop1 E5 P VDDA VDDA sg13_hv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xsop2 SON PD E5 VDDA sg13_hv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xson1 SON P VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xson2 SON PD VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xsoip SOFF SON VDDA VDDA sg13_hv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xsoin SOFF SON VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* sink path on: and(p, pd)
+xskp1 SKN P VDDA VDDA sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=9u pd=9u
+xskp2 SKN PD VDDA VDDA sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=9u pd=9u
+xskn1 SKN P E6 VSS sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=9u pd=9u
+xskn2 E6 PD VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=9u pd=9u
+xskip SON2 SKN VDDA VDDA sg13_hv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xskin SON2 SKN VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
 * source path, p = 0: about 0.1 V at 434 ua from iout = 1.2 V to vdda - 0.8 V
-xswp IN P IOUT VDDA sg13_hv_pmos w=80u l=1u ng=8 as=24p ad=24p ps=161u pd=161u
-xswn IN PN IOUT VSS sg13_hv_nmos w=40u l=1u ng=4 as=12p ad=12p ps=81u pd=81u
+xswp IN SOFF IOUT VDDA sg13_hv_pmos w=80u l=1u ng=8 as=24p ad=24p ps=161u pd=161u
+xswn IN SON IOUT VSS sg13_hv_nmos w=40u l=1u ng=4 as=12p ad=12p ps=81u pd=81u
 
 * sink path, p = 1; g stays under 1.5 V, so an nmos alone passes it
-xsws IN P G VSS sg13_hv_nmos w=40u l=1u ng=4 as=12p ad=12p ps=81u pd=81u
+xsws IN SON2 G VSS sg13_hv_nmos w=40u l=1u ng=4 as=12p ad=12p ps=81u pd=81u
 
 * sink kept alive while p = 0: 1.25 ua into g and the copy's current dumped into the vh stack, so
 * that p can turn on at 1.5 ua without first charging some 12 pF of pair gates from ground, which
@@ -46,9 +69,9 @@ xsws IN P G VSS sg13_hv_nmos w=40u l=1u ng=4 as=12p ad=12p ps=81u pd=81u
 * gave a 600 ua spike of a few ns at every turn-on
 xka1 KA PBS VDDA VDDA sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=5u pd=5u
 xka2 G P KA VDDA sg13_hv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xdump H1 PN D3 VSS sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=5u pd=5u
+xdump H1 SKN D3 VSS sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=5u pd=5u
 * copy to iout, p = 1: 20 mV at 434 ua and iout = 1.2 V
-xswo IOUT P D3 VSS sg13_hv_nmos w=100u l=0.5u ng=10 as=30p ad=30p ps=201u pd=201u
+xswo IOUT SON2 D3 VSS sg13_hv_nmos w=100u l=0.5u ng=10 as=30p ad=30p ps=201u pd=201u
 
 * sink pair, one sign only: 1920 um2 each gives sigma(dvt) 0.16 mV from the kit's 7 mV um, and
 * w/l 13 keeps gm/id near 5 at 100 ua, so that it costs under 0.1% of current

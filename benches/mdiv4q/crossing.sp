@@ -1,6 +1,6 @@
 * mdiv4q zero crossing after calibration: ix ramped through zero at 0.75 ua/us, down and back up,
 * with iy = 60 ua and iz = 100 ua
-.include $ROOT/benches/harness4q.sp
+.include $ROOT/benches/mdiv4q/harness4q.sp
 .option method=gear reltol=1e-4 itl4=50 rshunt=1e12
 
 vrst rst_s 0 pwl(0 0 4u 0 4.005u {vddl})

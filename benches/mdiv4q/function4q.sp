@@ -1,5 +1,5 @@
 * mdiv4q whole circuit: supply ramp, reset, calibration, then the four sign pairs at two points
-.include $ROOT/benches/harness4q.sp
+.include $ROOT/benches/mdiv4q/harness4q.sp
 .option method=gear reltol=1e-4 itl4=50 rshunt=1e12
 
 vrst rst_s 0 pwl(0 0 4u 0 4.005u {vddl})

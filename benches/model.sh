@@ -2,7 +2,7 @@
 # real-number model at the corner, its parameters from block runs at the same corner
 set -euo pipefail
 
-mode=${1:?agreement or pfc}
+mode=${1:?agreement, pfc or params}
 work=${SIGNOFF_DIR:?}
 temp=${SIGNOFF_TEMP:?}
 
@@ -22,7 +22,7 @@ if [ "$mode" = agreement ]; then
   fi
   code_transistors=$(figure model_cal trim_code)
   iout_transistors=$(figure model_cal iout_a)
-elif [ "$mode" != pfc ]; then
+elif [ "$mode" != pfc ] && [ "$mode" != params ]; then
   echo "model: unknown mode $mode" >&2
   exit 1
 fi
@@ -33,6 +33,8 @@ own_nodeset model_blocks
 simulate model_blocks
 if [ "$mode" = agreement ]; then
   centre=$code_transistors
+elif [ -n "${2:-}" ]; then
+  centre=$2
 else
   centre=$(python3 benches/model_params.py "$work/model_blocks.log" --temp "$temp" --centre)
 fi
@@ -48,6 +50,9 @@ done
 python3 benches/model_params.py "$work/model_blocks.log" --temp "$temp" \
   --compare "$work/model_compare.log" --loop "$work/model_loop.log" --cmp "$work/model_cmp.log" \
   --output "$work/mdiv.params"
+
+# the parameters alone, for the variant's model, around the code given or predicted
+[ "$mode" = params ] && exit 0
 
 # the model around the calibration logic
 bench=benches/model_tb.sv

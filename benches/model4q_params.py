@@ -7,8 +7,10 @@ import sys
 import numpy as np
 
 CURRENTS = [1e-6, 5e-6, 20e-6, 50e-6, 100e-6, 200e-6]
-# the share of the input that the output must reach for a half to count as conducting
+# the share of the input that the output must reach for a half to count as conducting, and an input
+# well past every crossing seen
 CONDUCTING = 0.5
+SETTLED = 1e-6
 
 
 def number(word):
@@ -82,27 +84,31 @@ def sign_trips(pin, level, vdd):
 
 def crossing_constants(time, pin, out):
     """C_pin V_gap / w_u for each half: the double integral of the input from its zero crossing to the
-    moment the output reaches CONDUCTING of it"""
+    moment the new half conducts. The previous half's mirror still decays for some microseconds after
+    the crossing, so the new half is taken to start at the output's least value before the input
+    reaches SETTLED, and to conduct once the output is back at CONDUCTING of the input."""
     sides = np.sign(pin)
     zeros = np.flatnonzero((sides[1:] != sides[:-1]) & (sides[1:] != 0)) + 1
     if len(zeros) != 2:
         raise ValueError(f"expected two zero crossings of the input, found {len(zeros)}")
     found = {}
-    for start in zeros:
+    for start, stop in zip(zeros, [zeros[1], len(time)]):
         side = int(sides[start])
-        after = np.arange(start, len(time))
-        on = after[(np.abs(pin[after]) > 0) & (out[after] >= CONDUCTING * np.abs(pin[after]))
-                   & (np.sign(pin[after]) == side)]
-        if len(on) == 0:
-            raise ValueError("a half never conducts after the zero crossing")
-        stop = on[0] + 1
-        step = np.diff(time[start - 1:stop])
-        magnitude = np.abs(pin[start - 1:stop])
+        settled = np.flatnonzero(np.abs(pin[start:stop]) >= SETTLED)
+        if len(settled) == 0:
+            raise ValueError(f"the input does not reach {SETTLED:g} A after a zero crossing")
+        end = start + settled[0]
+        least = start + int(np.argmin(out[start:end]))
+        conducting = np.flatnonzero(out[least:end] >= CONDUCTING * np.abs(pin[least:end]))
+        if len(conducting) == 0:
+            raise ValueError("a half does not conduct after the zero crossing")
+        on = least + conducting[0]
+        step = np.diff(time[start - 1:on + 1])
+        magnitude = np.abs(pin[start - 1:on + 1])
         charge = np.concatenate([[0.0], np.cumsum(step * (magnitude[1:] + magnitude[:-1]) / 2)])
-        travel = np.sum(step * (charge[1:] + charge[:-1]) / 2)
         if side in found:
             raise ValueError("the input crosses zero twice in one sense")
-        found[side] = travel
+        found[side] = np.sum(step * (charge[1:] + charge[:-1]) / 2)
     return found[1], found[-1]
 
 

@@ -10,9 +10,10 @@ ibias 0 ibias 10u
 xb0 ibias ibias 0 0 sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * the line's own slope at 50 hz and 200 ua peak, 62.8 na/us, from +3 ua down to -3 ua and back
-iin 0 pin_s dc {iin} pwl(0 3u 20u 3u 115.5u -3u 125.5u -3u 221u 3u 231u 3u)
-vmp pin_s pin 0
-cpin pin_s 0 2p
+* the line sense source, 5 pf with its wiring; the model's input is the source's current
+iin 0 src dc {iin} pwl(0 3u 20u 3u 115.5u -3u 125.5u -3u 221u 3u 231u 3u)
+vms src pin 0
+cpin pin 0 5p
 xrect vdda 0 pin out s ibias mdiv_rect
 
 * the core's input pin: pin switch and input diode of a channel
@@ -28,7 +29,7 @@ foreach current 1u 5u 20u 50u 100u 200u -1u -5u -20u -50u -100u -200u
   alterparam iin=$current
   reset
   op
-  let in = i(vmp)
+  let in = i(vms)
   let out = i(vmo)
   let vpin = v(pin)
   echo "rect $&in $&out $&vpin"
@@ -38,7 +39,7 @@ end
 alterparam iin=3u
 reset
 tran 20n 231u 0 20n
-linearize i(vmp) i(vmo) v(s)
-wrdata model4q_ramp.txt i(vmp) i(vmo) v(s)
+linearize i(vms) i(vmo) v(s)
+wrdata model4q_ramp.txt i(vms) i(vmo) v(s)
 .endc
 .end

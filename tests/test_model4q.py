@@ -161,16 +161,18 @@ def test_rect_garbled_or_repeated_fails():
         model4q_params.rect_tables(rect_log() + rect_log().splitlines()[0] + "\n")
 
 
-def ramp(delay_down=4e-6, delay_up=2e-6, slope=0.0628, on=-1e-6, off=-0.5e-6, vdd=3.3):
-    """+3 ua down to -3 ua and back; the new half conducts a given time after each zero crossing"""
+def ramp(delay_down=4e-6, delay_up=2e-6, slope=0.0628, on=-1e-6, off=-0.5e-6, vdd=3.3, residual=0.0):
+    """+3 ua down to -3 ua and back; the new half conducts a given time after each zero crossing, while
+    the old half's output decays from `residual` with a 1 us time constant"""
     time = np.arange(0, 200e-6, 20e-9)
     half = 100e-6
     pin = np.where(time < half, 3e-6 - slope * time, 3e-6 - slope * (2 * half - time))
     crossing_down = 3e-6 / slope
     crossing_up = 2 * half - crossing_down
     out = np.abs(pin)
-    out[(time > crossing_down - 1e-9) & (time < crossing_down + delay_down)] = 0
-    out[(time > crossing_up - 1e-9) & (time < crossing_up + delay_up)] = 0
+    for crossing, delay in ((crossing_down, delay_down), (crossing_up, delay_up)):
+        dead = (time > crossing - 1e-9) & (time < crossing + delay)
+        out[dead] = residual * np.exp(-(time[dead] - crossing) / 1e-6)
     high = np.zeros(len(time), dtype=bool)
     high[(time < half) & (pin < on)] = True
     high[(time >= half) & (pin < off)] = True
@@ -181,6 +183,13 @@ def test_crossing_constants_known_answer():
     time, pin, out, _ = ramp()
     positive, negative = model4q_params.crossing_constants(time, pin, out)
     # a ramp of slope s off for t gives s t^3 / 6
+    assert negative == pytest.approx(0.0628 * 4e-6**3 / 6, rel=0.03)
+    assert positive == pytest.approx(0.0628 * 2e-6**3 / 6, rel=0.05)
+
+
+def test_crossing_behind_the_old_half_decaying():
+    time, pin, out, _ = ramp(residual=0.2e-6)
+    positive, negative = model4q_params.crossing_constants(time, pin, out)
     assert negative == pytest.approx(0.0628 * 4e-6**3 / 6, rel=0.03)
     assert positive == pytest.approx(0.0628 * 2e-6**3 / 6, rel=0.05)
 

@@ -71,15 +71,17 @@ def load_ramp(path):
 
 
 def sign_trips(pin, level, vdd):
-    """the input at which s rises, going negative, and at which it falls, going positive"""
+    """the input at which s first rises, going negative, and at which it last falls, going positive,
+    and the count of its edges; a comparator that chatters at its trip has more than two"""
     high = level > vdd / 2
     edges = np.flatnonzero(high[1:] != high[:-1]) + 1
-    if len(edges) != 2 or high[0] or not high[edges[0]]:
-        raise ValueError("the sign does not rise once and fall once over the ramp")
-    on, off = pin[edges[0]], pin[edges[1]]
+    lowest = int(np.argmin(pin))
+    if len(edges) < 2 or high[0] or high[-1] or not high[lowest]:
+        raise ValueError("the sign is not low at the ramp's ends and high at its lowest point")
+    on, off = pin[edges[0]], pin[edges[-1]]
     if on >= off:
         raise ValueError("the sign comparator has no hysteresis in the right sense")
-    return on, off
+    return on, off, len(edges)
 
 
 def crossing_constants(time, pin, out):
@@ -161,7 +163,7 @@ def main():
 
     table, positive, negative = rect_tables(read(args.rect))
     time, pin, out, level = load_ramp(args.ramp)
-    sign_on, sign_off = sign_trips(pin, level, args.vdd)
+    sign_on, sign_off, edges = sign_trips(pin, level, args.vdd)
     cross_positive, cross_negative = crossing_constants(time, pin, out)
     rect = table_values(["table_a", "positive", "negative"], [table, positive, negative])
     rect.update({"cross_positive_as2": cross_positive, "cross_negative_as2": cross_negative,
@@ -174,6 +176,7 @@ def main():
     print(f"rect_asymmetry_100u_pct = {100 * (negative[4] / positive[4] - 1):.4g}")
     print(f"sign_on_ua = {1e6 * sign_on:.4g}")
     print(f"sign_off_ua = {1e6 * sign_off:.4g}")
+    print(f"sign_edges = {edges}")
     print(f"steer_sink_100u_pct = {100 * (sink[4] / source[4] - 1):.4g}")
 
 

@@ -7,8 +7,8 @@ vddl vddl 0 {vddl}
 ibias 0 nb 10u
 xb0 nb nb 0 0 sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
-* iout held in the middle of its range, as in the variant's agreement bench
-vlevel level 0 {(1.2 + vdd - 0.8)/2}
+* iout held at 1.5 v, as in the variant's harness
+vlevel level 0 1.5
 
 * p = 0 and p = 1 beside each other, calibration done
 i0 0 s0 100u

@@ -203,9 +203,20 @@ def test_crossing_that_never_conducts_fails():
 
 def test_sign_trips_known_answer():
     time, pin, _, level = ramp()
-    on, off = model4q_params.sign_trips(pin, level, 3.3)
+    on, off, edges = model4q_params.sign_trips(pin, level, 3.3)
     assert on == pytest.approx(-1e-6, abs=2e-9)
     assert off == pytest.approx(-0.5e-6, abs=2e-9)
+    assert edges == 2
+
+
+def test_sign_chatter_is_counted_and_the_outer_edges_kept():
+    time, pin, _, level = ramp()
+    first = int(np.flatnonzero(level > 1.65)[0])
+    level[first + 2:first + 8:2] = 0
+    on, off, edges = model4q_params.sign_trips(pin, level, 3.3)
+    assert on == pytest.approx(-1e-6, abs=2e-9)
+    assert off == pytest.approx(-0.5e-6, abs=2e-9)
+    assert edges == 8
 
 
 def test_sign_without_hysteresis_or_stuck_fails():

@@ -259,3 +259,149 @@ only by the ±3 mV threshold. The planted fault ``search_length`` leaves the
 search one decision early, so the LSB is never decided. The bench then counts
 770 failures in 765 cases, while the reset test still reads no unknown output.
 
+Four-quadrant variant
+---------------------
+
+The model of mdiv4q (``model/mdiv4q_model.sv``) places two rectifier models
+(``model/mdiv_rect.sv``) and the steering model (``model/mdiv_steer.sv``)
+around the unchanged ``mdiv_model``. The rectifiers feed Iin1 and Iin2, and Iz
+goes straight to Iin3. Ix, Iy and Iout are signed, positive into the input pins
+and out of IOUT.
+
+Each rectifier gives the core the magnitude of its input through the half that
+carries the sign:
+
+.. math::
+
+   I_{out} = |I| \, r_\pm(|I|)
+
+where :math:`r_+` and :math:`r_-` are the output's ratio to the input for a
+current into and out of the pin, interpolated as the core's channel tables are.
+Both halves are outside the calibration, so their ratios enter the gain as
+they are. After each zero crossing both followers are off, the pin takes the
+input on its capacitance and the amplifier's output travels across the gap
+between the follower gates. The model holds the output at zero until
+
+.. math::
+
+   \int_{t_0}^{t} \int_{t_0}^{t'} |I| \, dt'' \, dt' \geq K_\pm = \frac{C_{pin} V_{gap}}{\omega_u}
+
+so that on a ramp of slope :math:`s` the input current lost at the turn-on is
+:math:`(6 K_\pm s^2)^{1/3}`. The sign S rises when the input falls below
+:math:`I_{on}` and falls when it rises above :math:`I_{off}`. The steering sets
+P = SX xor SY while CAL_DONE is high and P = 0 otherwise, and gives
+
+.. math::
+
+   I_{OUT} = \begin{cases} I_{M0o} \, r_{source}(I_{M0o}) & P = 0 \\
+                           -I_{M0o} \, r_{sink}(I_{M0o}) & P = 1 \end{cases}
+
+The core's parameters come from its own block runs, as above, around the
+transistors' final code in the agreement bench and around the predicted code
+in the line bench. ``benches/model4q.sh`` then runs the rectifier and the
+steering alone on their schematics at the same corner, and
+``benches/model4q_params.py`` writes ``mdiv_rect.params`` and
+``mdiv_steer.params`` from them. Both rectifiers take the same parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Parameter
+     - Meaning
+     - Run
+   * - ``positive_*``, ``negative_*``
+     - :math:`r_+` and :math:`r_-` at 1, 5, 20, 50, 100 and 200 uA
+       (``table_a_*``)
+     - ``benches/model4q_rect.sp``: the rectifier at DC, OUT into a copy of a
+       core channel's pin switch and input diode
+   * - ``cross_positive_as2``, ``cross_negative_as2``
+     - :math:`K_+` and :math:`K_-`
+     - same, the line's own slope through zero (62.8 nA/us, ±3 uA) from a
+       source with 5 pF: the double integral of the source current from the
+       crossing to the moment the output, past its least value, is back at
+       half the input
+   * - ``sign_on_a``, ``sign_off_a``
+     - :math:`I_{on}` and :math:`I_{off}`
+     - same ramp, the first rise and the last fall of S
+   * - ``source_*``, ``sink_*``
+     - :math:`r_{source}` and :math:`r_{sink}` at the same six currents
+     - ``benches/model4q_steer.sp``: the steering at DC with IOUT held at
+       1.5 V, as in the variant's harness, P = 0 and P = 1
+
+The least value is taken because the old half's mirror still decays for some
+microseconds after the crossing and would otherwise be read as the new half.
+
+Left out of the variant's model: the charge that the pin stores during a
+crossing, which the conveyor loop gives back to the output once the new half
+conducts, and that decay of the old half, both below 0.5 uA and within about
+10 us of a crossing; the delays of the sign comparator, the down-shifters and
+the steering switches; any chatter of S at its trip (the parameter run prints
+the count of its edges as ``sign_edges``); IOUT's voltage, which is held at
+1.5 V; and, as for the core, noise and mismatch.
+
+The ``line4q`` bench calibrates the model and drives Ix with
+200 uA · sin(2π · 50 Hz · t) for one line period from a rising zero crossing,
+with Iy at 60 uA and Iz at 100 uA, sampling every microsecond
+(``benches/line4q_tb.sv``). ``benches/line4q_post.py`` prints the largest
+\|Iout/ideal − 1\| of the signed Iout where \|Ix\| is at least 5 uA, the THD of
+the line current that Iout programs (harmonics 2 to 50 against the
+fundamental), and its second harmonic, which shows the two signs' unequal
+gains. The ``model4q`` bench calibrates the whole variant's transistors with
+Ix = −100 uA and Iy = Iz = 100 uA (``benches/model4q_cal.sp``) and the model
+the same way (``benches/model4q_tb.sv``), and compares the sunk Iout averaged
+from 16.5 to 17 us. Both codes and both signs must agree. Figures from
+``signoff sim signoff/mdiv4q.toml line4q`` and ``model4q`` at each corner of
+this revision, the core's six blocks extracted and the rectifier and steering
+on their schematics, after calibration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code, line and agreement runs
+     - Largest error, \|Ix\| ≥ 5 uA
+     - THD of the line current
+     - Second harmonic
+     - Input lost at turn-on, positive and negative half
+     - S rises and falls at
+     - Iout at (−100, 100, 100) uA, transistors and model
+     - Difference
+   * - typical
+     - 32
+     - 0.354%
+     - 0.028%
+     - 0.0039%
+     - 0.33 uA, 0.22 uA
+     - −2.09 uA, −0.81 uA
+     - −100.28 uA, −100.29 uA
+     - 0.016%
+   * - slow_cold
+     - 32
+     - 0.561%
+     - 0.045%
+     - 0.019%
+     - 0.25 uA, 0.17 uA
+     - −2.40 uA, −0.95 uA
+     - −100.44 uA, −100.45 uA
+     - 0.016%
+   * - fast_hot
+     - 32
+     - 0.362%
+     - 0.024%
+     - 0.0007%
+     - 0.45 uA, 0.27 uA
+     - −1.98 uA, −0.80 uA
+     - −100.02 uA, −100.03 uA
+     - 0.013%
+
+The largest error is the core's own, at 200 uA at slow_cold and at 5 uA
+elsewhere. The halves of the rectifier differ by under 0.08% at every table
+current and the sink copy by under 0.007%, so the second harmonic comes mostly
+from the sign trip. Between 0 and :math:`I_{on}` on the way down P is still 0,
+and Iout keeps the sourced sign for 30 to 40 us of each cycle.
+
+The planted fault ``steer_sign`` makes the steering model pass the sunk current
+out of the pin, so Iout keeps the sourced sign whenever P = 1. Over the line
+cycle the negative half of Ix then comes out with the wrong sign, and the
+line4q error reaches 200%.

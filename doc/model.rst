@@ -397,9 +397,12 @@ on their schematics, after calibration:
 
 The largest error is the core's own, at 200 uA at slow_cold and at 5 uA
 elsewhere. The halves of the rectifier differ by under 0.08% at every table
-current and the sink copy by under 0.007%, so the second harmonic comes mostly
-from the sign trip. Between 0 and :math:`I_{on}` on the way down P is still 0,
-and Iout keeps the sourced sign for 30 to 40 us of each cycle.
+current, most at 1 uA, and the sink copy by under 0.007%. The second harmonic
+comes from those ratios, from the halves' unequal turn-on and from the sign
+trip: between 0 and :math:`I_{on}` on the way down P is still 0, so Iout keeps
+the sourced sign for 30 to 40 us of each cycle. With S set to trip at zero in
+the slow_cold run's parameters, its second harmonic falls from 0.019% to
+0.013%.
 
 The planted fault ``steer_sign`` makes the steering model pass the sunk current
 out of the pin, so Iout keeps the sourced sign whenever P = 1. Over the line

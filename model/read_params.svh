@@ -1,4 +1,4 @@
-// parameter file reader, included in a block model that defines NAMES, name_of() and BLOCK;
+// parameter file reader, included in a block model that defines NAMES, POINTS, name_of() and BLOCK;
 // one 'name = value' a line, each name exactly once
 real values[NAMES];
 

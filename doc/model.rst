@@ -369,40 +369,40 @@ on their schematics, after calibration:
      - Difference
    * - typical
      - 32
-     - 0.354%
+     - 0.376%
      - 0.015%
-     - 0.0012%
-     - 0.33 uA, 0.19 uA
+     - 0.0028%
+     - 0.33 uA, 0.15 uA
      - −1.20 uA, −0.35 uA
-     - −100.28 uA, −100.29 uA
+     - −100.27 uA, −100.29 uA
      - 0.016%
    * - slow_cold
      - 32
-     - 0.561%
+     - 0.579%
      - 0.031%
-     - 0.015%
-     - 0.24 uA, 0.12 uA
-     - −1.32 uA, −0.40 uA
-     - −100.44 uA, −100.45 uA
      - 0.016%
+     - 0.24 uA, 0.12 uA
+     - −1.31 uA, −0.40 uA
+     - −100.43 uA, −100.45 uA
+     - 0.017%
    * - fast_hot
      - 32
-     - 0.362%
+     - 0.382%
      - 0.014%
-     - 0.0016%
-     - 0.45 uA, 0.24 uA
-     - −1.21 uA, −0.39 uA
+     - 0.0007%
+     - 0.45 uA, 0.19 uA
+     - −1.16 uA, −0.39 uA
      - −100.02 uA, −100.03 uA
-     - 0.014%
+     - 0.015%
 
-The largest error is the core's own, at 200 uA at slow_cold and at 5 uA
-elsewhere. The halves of the rectifier differ by under 0.08% at every table
-current, most at 1 uA, and the sink copy by under 0.007%. The second harmonic
-comes mostly from those ratios and from the halves' unequal turn-on. The sign
-trip adds a little: between 0 and :math:`I_{on}` on the way down P is still 0,
-so Iout keeps the sourced sign for about 20 us of each cycle. With S set to
-trip at zero in the slow_cold run's parameters, its second harmonic falls from
-0.015% to 0.013%.
+The largest error lies at Ix = 5 uA at every corner, where the positive
+half's ratio, up to 0.15% high, adds to the core's own error. The halves of the
+rectifier differ by under 0.11% at every table current, most at 1 uA, and the
+sink copy by under 0.03%. The second harmonic comes mostly from those ratios
+and from the halves' unequal turn-on. The sign trip adds a little: between 0
+and :math:`I_{on}` on the way down P is still 0, so Iout keeps the sourced sign
+for about 20 us of each cycle. With S set to trip at zero in the slow_cold
+run's parameters, its second harmonic falls from 0.016% to 0.015%.
 
 The planted fault ``steer_sign`` makes the steering model pass the sunk current
 out of the pin, so Iout keeps the sourced sign whenever P = 1. Over the line

@@ -121,6 +121,11 @@ mismatch_corners: build
 	    --out build/mismatch/$$corner | tee -a build/mismatch.txt || exit 1; \
 	done
 
+# the four-quadrant variant under mismatch, 30 samples at typical, summaries in build/mismatch4q.txt
+mismatch4q: build
+	signoff sim benches/extra4q.toml mismatch4q --corner typical --samples 30 -j $(JOBS) \
+	  --out build/mismatch4q | tee build/mismatch4q.txt
+
 # the runs that once stopped at a clock edge, summaries in build/stalls.txt
 stalls: build
 	rm -f build/stalls.txt
@@ -161,4 +166,4 @@ datasheet: rtl netlists maps
 	$(EXTRA) cal_trace --corner typical -j 1 | tee -a build/datasheet.txt
 	python3 scripts/datasheet.py --map-seeds "$(MAP_SEEDS)"
 
-.PHONY: all build rtl test check layout netlists pictures quad legs crossings review mismatch_corners stalls flow map_seeds maps datasheet
+.PHONY: all build rtl test check layout netlists pictures quad legs crossings review mismatch_corners mismatch4q stalls flow map_seeds maps datasheet

@@ -1,5 +1,5 @@
 * mdiv4q model bench, transistor part: calibration from a supply ramp, then iout at (-100, 100, 100) ua
-.include $ROOT/benches/harness4q.sp
+.include $ROOT/benches/mdiv4q/harness4q.sp
 .option method=gear reltol=1e-4 itl4=50 rshunt=1e12
 
 vrst rst_s 0 pwl(0 0 4u 0 4.005u {vddl})

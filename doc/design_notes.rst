@@ -1028,3 +1028,94 @@ The trim_headroom row (at least 4 codes) is held at typical only, where the
 same sample ends at code 56, so the run reports it as missed at fast_hot and
 the make target stops with that row. Its calibrated error at fast_hot is still
 inside the range above. See the design review, row 62.
+
+Four-quadrant variant
+---------------------
+
+The variant's rectifier and steering were designed on their schematics around
+the reduced extracted core. The failures met on the way, each with its cause
+and fix:
+
+.. list-table:: Design failures of the variant
+   :header-rows: 1
+
+   * - Block
+     - Failure
+     - Cause and fix
+   * - rectifier
+     - 1.2% magnitude error at +200 uA, fast_hot
+     - Fixed cascode gates could not cover 5 to 200 uA and a mirror device left
+       saturation. The cascode gates now come from replicas at 1/80, as in the
+       core's mirror.
+   * - rectifier
+     - 15 nA lost at 5 uA, fast_hot (0.3%)
+     - Impact ionisation in the NMOS copy's cascode at 2.7 V. A second cascode
+       with its gate about 0.6 V under VDDA takes part of the voltage.
+   * - rectifier
+     - loop gain 7 dB at −200 uA, fast_hot
+     - The amplifier's input device entered triode where the gap between the
+       follower gates is smallest (0.46 V). The pair's wells went on VDDA, and
+       the NMOS follower was widened to 200 um so that GN stays 0.4 V under
+       VDDA at slow_cold.
+   * - rectifier
+     - 36° of margin at 5 uA, slow_cold, and too little gain at 125 C
+     - The 200 kohm zero resistor was high-resistance poly, which falls about
+       2300 ppm/K. It is p+ poly now, with the compensation rebalanced (58°).
+   * - rectifier
+     - 0.95 uA lost at the crossing, fast_hot
+     - More proportional gain, 5 nA of standby in the followers and 3 pF
+       between their gates bring it to 0.75 uA.
+   * - rectifier
+     - sign late by 2 to 3 uA, then at twice its threshold, then a 10 ns glitch
+     - The comparator's node swung rail to rail on tiny currents, its
+       threshold devices were twice too large, and the hysteresis switch's
+       gate edge coupled onto its input. Followers now hold the inverter's
+       input at its threshold, the threshold devices were halved, the switch
+       moved under its source, and the rect_sign_edges row counts the edges.
+   * - rectifier
+     - OUT lagged after each zero crossing
+     - The idle half's mirror nodes discharged toward the rails. A 20 nA
+       standby runs through both mirrors and is taken off again at OUT.
+   * - rectifier
+     - operating points stopped in a false state (GP over GN)
+     - Nodesets, the DC sweep run down from +200 uA, and a start-up path that
+       lifts GN while the pin sits far under VX; without it the pair takes
+       about a millisecond to open after a supply ramp.
+   * - steering
+     - no fixed drain level for the sink fits 1.5 to 434 uA
+     - Vgs at 1.5 uA, fast_hot (0.33 V), is under Vdsat at 434 uA, slow_cold.
+       The level follows the gate down through a follower run about 200 times
+       under the pair's current density.
+   * - steering
+     - copy 0.4% high at 1.5 uA
+     - Comparing the copy's drain with the input's left a 3.7 mV systematic
+       offset. Both amplifiers now compare with the tracking level and drive
+       equal cascodes, so the offsets cancel.
+   * - steering
+     - 0.25% lost at 1.5 uA, fast_hot, and 434 uA not reached at 1.2 V
+     - Impact ionisation at 2.6 V across the copy's cascode, and the cascode
+       out of saturation. An upper cascode from a diode stack near 2.4 V takes
+       the voltage, and the cascodes are 400u/2u.
+   * - steering
+     - the sink overshot by 90% after 2 us when P rose
+     - Its gates (about 12 pF) charged from zero at 1.5 uA. The sink idles at
+       1.25 uA while P is 0, with the copy's current dumped into the bias stack.
+   * - steering
+     - 450 uA spikes at IOUT when P changes
+     - Gate charge of the switches. Break-before-make with weak drivers brings
+       them to 73 to 93 uA for a few ns (about 0.3 pC), the crossing_burst row.
+   * - whole variant
+     - 5 to 7% at the 5 uA points with 3 us holds
+     - After a sign step the rectifier's pin left VX and took about 3 us to
+       return. The function bench changes one sign at a time with 0.5 us edges
+       and holds 4 us at 100 uA and 6 us at 5 uA.
+   * - model
+     - the crossing's lost charge read as zero
+     - The old half's mirror still puts out 0.1 to 0.2 uA for a few us after a
+       crossing. The turn-on is now taken after the output's lowest point, and
+       the input is the source's own current, not the pin's.
+
+The whole-variant runs in CI take about 57 CPU-minutes (rectifier benches 1.5,
+steering, function4q, crossing and supply4q about 30 with the sink fault,
+line4q and model4q about 25 with the sign fault). The 30-sample mismatch run of
+the variant runs outside CI as ``make mismatch4q``.

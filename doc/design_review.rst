@@ -12,7 +12,9 @@ to 55 come from the review of the drawn core, the model and the datasheet, and
 rows 50 to 53 from the plan of the four-quadrant variant. An independent review
 of the whole analog floorplan, given only the specification, the architecture
 and the floorplan, gave rows 56 to 60, and rows 61 and 62 came from the
-mismatch samples' error maps and the mismatch runs away from typical. Each row gives the failing case, its severity, the fix and the run that
+mismatch samples' error maps and the mismatch runs away from typical. Rows 50
+to 53 are covered by the four-quadrant variant's runs (signoff/mdiv4q.toml),
+with the rectifier and the steering on their schematics. Each row gives the failing case, its severity, the fix and the run that
 covers it. Figures are from the schematic at the typical corner unless a corner
 is named, after calibration, made by ``signoff sim signoff/mdiv.toml BENCH``
 with the bench named. From row 16 on, "extracted" marks a figure with the quad and the OTA drawn
@@ -460,14 +462,50 @@ extracted unless the row says otherwise. Every run named here exists.
        at SIGNOFF PASS
      - .ci/run on a clean clone, times in the design notes ("CI time with every
        block extracted")
-   * - 50 to 53
-     - Findings on the plan of the four-quadrant variant (supply budget of the
-       rectifiers, sign asymmetry, IOUT sink range, dead-zone crossing)
-     - as the review states them
-     - for the variant only
-     - Not built yet: the variant is work beyond the specification and has no
-       configuration of its own yet
-     - none yet
+   * - 50
+     - The variant's supply budget counted the rectifiers at half
+     - Each conveyor draws its pin current from VDDA and the copy into the
+       core again, 2·|I| either sign: 400 uA at inputs of 100 uA, so 1152 +
+       400 + 80 uA passed the 1.6 mA first planned
+     - the variant's supply row would fail by design
+     - 2·|I| a rectifier budgeted, the rectifiers' own bias near 11 uA each
+       and the steering's 14 uA, the row set at 1.7 mA with both inputs
+       negative; the specification's 1.3 mA row keeps binding cusp-mdiv
+     - supply4q (signoff/mdiv4q.toml): 1.597 mA at typical, both inputs at
+       −100 uA
+   * - 51
+     - The sign asymmetry cannot be held with 300 um² mirrors
+     - Two NMOS mirrors carry one sign only (the rectifier's inverting mirror
+       and the steering sink); a 300 um² pair has a threshold sigma of
+       0.57 mV, about 0.7% of asymmetry
+     - even harmonics of the line current
+     - Both mirrors sized from the kit's cards at about 1920 um² a device
+       (320u/6u in the rectifier, 160u/12u in the sink)
+     - rect_asymmetry_sigma 0.181% over 30 samples (rectifier alone);
+       sign_asymmetry 0.051% to 0.193% over the corners (function4q points);
+       the whole variant's sigma in make mismatch4q
+   * - 52
+     - IOUT cannot sink down to 0.8 V
+     - A sink whose copy holds its diode's Vds sits near 1.0 V plus a
+       cascode's 0.2 to 0.3 V at 200 uA, slow_cold, and no fixed cascode gate
+       fits 1.5 to 434 uA
+     - the variant's output range and steering budget would fail
+     - IOUT range 1.2 V to VDDA − 0.8 V either way; two small amplifiers hold
+       the sink's input and copy drains at one level that tracks the gate
+       down by one Vgs, under an upper cascode against impact ionisation
+     - steer_sink (block bench, 1.5 to 434 uA at 1.2 V and VDDA − 0.8 V):
+       0.0037% to 0.064%; its loop margin at least 82.2°
+   * - 53
+     - The dead zone is crossed in the amplifier's linear range
+     - With the follower gates tied, the amplifier crosses a 2 V gap at 1 uA,
+       fast_hot, with a 5 pF pin: 1.65 uA lost and 0.36 V on the pin on a ramp
+       at ten times the line's slope
+     - the zero-crossing row and the pin-level claim would fail
+     - The follower gates are held apart by a replica pair at 5 nA, coupled by
+       3 pF, with p+ poly in the compensation so the proportional gain holds
+       at 125 C; a start-up path lifts GN after a supply ramp
+     - rect_lost 0.46 to 0.75 uA, rect_through 4.8 to 6.9 nA (rectifier
+       alone); crossing_lost 0.34 to 0.41 uA (whole variant)
    * - 54
      - ``make`` failed on a fresh clone
      - In a clean clone ``make`` stopped after 1 s with "layout of mdiv_quad:

@@ -171,3 +171,70 @@ builds through) and then `make check`.
 | model of the chip, the logic around the analog model | model/mdiv_model.sv |
 | analog top, used by the chip and the static benches | cells/mdiv_analog.spice |
 | top level | cells/mdiv.spice |
+
+Four-quadrant variant
+---------------------
+
+A bridgeless (totem-pole) PFC senses its line without a rectifier, so the
+line-sense current is a signed sine and the product must program a signed
+inductor-current reference. The variant mdiv4q computes Iout = Ix·Iy/Iz for Ix
+and Iy of either sign (|Ix| and |Iy| from 5 to 200 uA, Iz from 5 to 200 uA,
+|Iy|/Iz from 0.3 to 1.0) and sources or sinks Iout. It works in sign and
+magnitude around the unchanged analog top, so the calibrated core keeps its
+accuracy at every magnitude. Each input enters a current conveyor that holds
+its pin near 1.4 V and passes |I| into the core's input, with a comparator
+that gives its sign. The steering sends the core's output to IOUT, or through
+a 1:1 sink with a regulated cascode when the signs differ.
+
+```
+ IX ─► mdiv_rect X ─► |Ix| ─► IIN1 ┐                      ┌─► IOUT (sourced, P = 0)
+ IY ─► mdiv_rect Y ─► |Iy| ─► IIN2 ├─ mdiv_analog ─► M0o ─► mdiv_steer
+ IZ ─────────────────────────► IIN3 ┘                      └─► 1:1 NMOS sink, IOUT sunk (P = 1)
+       SX, SY ─────────────────────────────────────────────► P = SX xor SY, 0 while CAL_DONE is low
+```
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| IX, IY | input | about 1.4 V, moving under 4 mV over ±200 uA | signed, 5 to 200 uA either way |
+| IZ | input | as IIN3 | 5 to 200 uA into the pin |
+| IOUT | output | 1.2 V to VDDA − 0.8 V either way | signed Ix·Iy/Iz, positive out of the pin, zero during calibration |
+| SX, SY | output | VDDL | the signs, high for a negative input |
+
+The other pins are those of cusp-mdiv. The rectifier (cells/mdiv_rect.spice),
+the steering (cells/mdiv_steer.spice) and the top (cells/mdiv4q.spice) are
+schematics; the core's six blocks run extracted and reduced as above. The
+variant's rows are the project's own, in signoff/mdiv4q.toml on the three
+corners of the specification. Each figure below was made by `signoff run
+signoff/mdiv4q.toml` with the bench named, after calibration where the core
+takes part.
+
+| Figure | Value | Limit | Corner | Bench |
+|---|---|---|---|---|
+| largest gain error, four sign pairs at (±100, ±100, 100) and (±5, ±60, 200) uA | 0.35% to 0.52% | 4% | all three | function4q |
+| sign asymmetry between those points | 0.05% to 0.19% | 0.5% | all three | function4q |
+| supply current, both inputs at −100 uA, Iz 100 uA | 1.597 mA | 1.7 mA | typical | supply4q |
+| input current lost at a zero crossing at 0.75 uA/us, whole variant | 0.34 to 0.41 uA | 1 uA | all three | crossing |
+| largest IOUT burst after that crossing | 73 to 93 uA | reported | all three | crossing |
+| rectifier alone: pin movement over ±200 uA | 2.8 to 3.8 mV | 20 mV | all three | rect_dc |
+| rectifier alone: magnitude error, 5 to 200 uA either sign | 0.07% to 0.13% | 0.3% | all three | rect_dc |
+| rectifier alone: current through both followers at zero input | 4.8 to 6.9 nA | 10 nA | all three | rect_dc |
+| rectifier alone: conveyor loop margin at 1, 5, 200 uA either sign, 5 pF pin | 58.0° to 75.4° | 45° | all three | rect_loop |
+| rectifier alone: input lost on the 0.75 uA/us ramp | 0.46 to 0.75 uA | 1 uA | all three | rect_ramp |
+| rectifier alone: sign asymmetry at 100 uA, sigma of 30 samples | 0.18% | 0.3% | typical | rect_dc |
+| steering alone: sunk copy against sourced current, 1.5 to 434 uA | 0.004% to 0.064% | 0.3% | all three | steer |
+| model, 20 ms line cycle, largest error where \|Ix\| ≥ 5 uA | 0.38% to 0.58% | 4% | all three | line4q |
+| model, THD and second harmonic of the line current | 0.014% to 0.031%, under 0.016% | reported | all three | line4q |
+| model against transistors at (−100, 100, 100) uA | 0.015% to 0.017% | 1% | all three | model4q |
+
+The unity-gain sigma in each quadrant and the whole variant's asymmetry sigma
+over 30 mismatch samples are too long for CI and run as `make mismatch4q`
+(benches/extra4q.toml); the held-code gain grid in four quadrants is not built
+yet and is listed in `signoff/pending`, as is the datasheet's section on the
+variant. The model of the variant is described in `doc/model.rst`.
+
+| Block | File |
+|---|---|
+| input rectifier: current conveyor, class-B followers, mirrors and sign comparator | cells/mdiv_rect.spice |
+| output steering: sign logic, source switch, regulated-cascode sink | cells/mdiv_steer.spice |
+| top of the variant, with the sign down-shifters | cells/mdiv4q.spice |
+| model of the rectifier, the steering and the variant | model/mdiv_rect.sv, model/mdiv_steer.sv, model/mdiv4q_model.sv |

@@ -1118,4 +1118,11 @@ and fix:
 The whole-variant runs in CI take about 57 CPU-minutes (rectifier benches 1.5,
 steering, function4q, crossing and supply4q about 30 with the sink fault,
 line4q and model4q about 25 with the sign fault). The 30-sample mismatch run of
-the variant runs outside CI as ``make mismatch4q``.
+the variant runs outside CI as ``make mismatch4q``. Its run on this revision
+(30 samples at typical, 74 CPU-minutes, 12.9 minutes with six runs at a time,
+every sample calibrated) read a unity-gain sigma after calibration of 0.72%
+(+,+), 0.72% (+,−), 0.70% (−,−) and 0.74% (−,+), against 1.2%, and a sign
+asymmetry sigma of 0.267% for x and 0.164% for y, against 0.3%. The x figure
+holds the rectifier's inverting mirror (0.18% alone) and the PMOS output
+mirror's error between its two inputs; it is the closest of the variant's
+rows to its limit.

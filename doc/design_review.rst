@@ -483,7 +483,8 @@ extracted unless the row says otherwise. Every run named here exists.
        (320u/6u in the rectifier, 160u/12u in the sink)
      - rect_asymmetry_sigma 0.181% over 30 samples (rectifier alone);
        sign_asymmetry 0.051% to 0.193% over the corners (function4q points);
-       the whole variant's sigma in make mismatch4q
+       make mismatch4q, whole variant: asymmetry sigma 0.267% (x) and
+       0.164% (y), unity-gain sigma 0.70% to 0.74% in the four quadrants
    * - 52
      - IOUT cannot sink down to 0.8 V
      - A sink whose copy holds its diode's Vds sits near 1.0 V plus a

@@ -5,8 +5,9 @@ import sys
 
 import numpy as np
 
+from pfc_post import harmonics, thd_pct
+
 FLOOR = 5e-6
-HARMONICS = 50
 
 
 def load(path):
@@ -25,21 +26,6 @@ def error_max_pct(ix, iy, iz, iout):
         raise ValueError(f"no sample has |Ix| of at least {FLOOR} A")
     ideal = ix[used] * iy[used] / iz[used]
     return 100 * np.max(np.abs(iout[used] / ideal - 1))
-
-
-def harmonics(line):
-    """amplitudes of harmonics 1 to HARMONICS of samples that span exactly one line period"""
-    spectrum = np.abs(np.fft.rfft(line))
-    if len(spectrum) <= HARMONICS:
-        raise ValueError("too few samples for the harmonics")
-    if spectrum[1] <= 0:
-        raise ValueError("the line current has no fundamental")
-    return spectrum[1:HARMONICS + 1]
-
-
-def thd_pct(line):
-    amplitudes = harmonics(line)
-    return 100 * np.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0]
 
 
 def second_pct(line):

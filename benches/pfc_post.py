@@ -26,13 +26,24 @@ def error_max_pct(iin1, iin2, iin3, iout):
     return 100 * np.max(np.abs(iout[used] / ideal - 1))
 
 
-def line_thd_pct(iout):
-    """iout over one half-cycle, from one zero crossing to the next (last sample left out)"""
-    line = np.concatenate([iout, -iout])
+def harmonics(line):
+    """amplitudes of harmonics 1 to HARMONICS of samples that span exactly one line period"""
     spectrum = np.abs(np.fft.rfft(line))
     if len(spectrum) <= HARMONICS:
         raise ValueError("too few samples for the harmonics")
-    return 100 * np.sqrt(np.sum(spectrum[2:HARMONICS + 1] ** 2)) / spectrum[1]
+    if spectrum[1] <= 0:
+        raise ValueError("the line current has no fundamental")
+    return spectrum[1:HARMONICS + 1]
+
+
+def thd_pct(line):
+    amplitudes = harmonics(line)
+    return 100 * np.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0]
+
+
+def line_thd_pct(iout):
+    """iout over one half-cycle, from one zero crossing to the next (last sample left out)"""
+    return thd_pct(np.concatenate([iout, -iout]))
 
 
 def main():

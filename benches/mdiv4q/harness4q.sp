@@ -12,23 +12,8 @@
 .include $ROOT/cells/mdiv_steer.spice
 .include $ROOT/cells/mdiv4q.spice
 
-* solver settings as in the core's harness
-.option gmin=1e-11 abstol=1e-11
-
-vdda vdda_s 0 pwl(0 0 1u {vdd})
-rdda vdda_s vdda 1
-vddl vddl_s 0 pwl(0 0 1u {vddl})
-rddl vddl_s vddl 1
-
-* clock with a point every 0.5 ns through each edge, as in the core's harness
-vclk clk_s 0 pwl(0 0 0.5u 0
-+ 500.5n {0.1*vddl} 501n {0.2*vddl} 501.5n {0.3*vddl} 502n {0.4*vddl} 502.5n {0.5*vddl}
-+ 503n {0.6*vddl} 503.5n {0.7*vddl} 504n {0.8*vddl} 504.5n {0.9*vddl} 505n {vddl} 1u {vddl}
-+ 1000.5n {0.9*vddl} 1001n {0.8*vddl} 1001.5n {0.7*vddl} 1002n {0.6*vddl} 1002.5n {0.5*vddl}
-+ 1003n {0.4*vddl} 1003.5n {0.3*vddl} 1004n {0.2*vddl} 1004.5n {0.1*vddl} 1005n 0 1.5u 0) r=0.5u
-rclk clk_s clk 1k
-rrst rst_s rst_n 1k
-rcal cal_s cal_en 1k
+* solver settings, supplies, clock and controls as in the core's harness
+.include $ROOT/benches/supplies.sp
 
 * input pins: 100 Mohm and 2 pF source impedance, current measured at the pin
 rx nx 0 100meg

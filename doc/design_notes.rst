@@ -896,7 +896,7 @@ compare. The blocks' own rows in signoff/mdiv_core.toml keep Magic's netlist
 as extracted, so each block is still judged on its fingers.
 
 With the four-quadrant variant's configuration added, a clean-clone run of
-the whole CI took 27.5 minutes and 150 CPU-minutes (8 cores, empty HOME,
+the whole CI took 26.9 minutes and 146 CPU-minutes (8 cores, empty HOME,
 signoff/mdiv4q.toml about 13 minutes of it), with all three configurations at
 SIGNOFF PASS. The clean-clone run of the reduced netlists before the variant
 took 14.1 minutes and 88.7 CPU-minutes (user and system time of ``.ci/run``, 8 cores, empty HOME),

@@ -1032,6 +1032,32 @@ same sample ends at code 56, so the run reports it as missed at fast_hot and
 the make target stops with that row. Its calibrated error at fast_hot is still
 inside the range above. See the design review, row 62.
 
+Pin and sigma levels misstated
+------------------------------
+
+The README's and the datasheet's pin tables gave IIN1, IIN2 and IIN3 as about
+0.9 to 1.5 V, a level that no run had measured. Each pin is the gate-source
+voltage of its channel's 40/2 um input NMOS diode behind the pin switch
+(``cells/mdiv_mirror.spice``), so it sits lower at low current. A run of the
+whole circuit outside the project's benches, not kept and with its netlists not
+recorded, held the calibrated code over the gain points with IOUT at 0 V and at
+VDDA − 0.8 V, and read the pins at 0.62 to 1.08 V at typical, 0.48 V at 5 uA at
+fast_hot and 1.15 V at 200 uA with slow transistors at 3.0 V and 125 C. No
+bench records the pins; the tables now give the level as one NMOS diode's
+gate-source voltage at the pin current.
+
+The README gave the unity-gain sigma after calibration, 0.64%, without its input
+level, 100 uA. A second run outside the benches, also not kept, calibrated 30
+fixed-seed samples at typical from a supply ramp with the logic on transistors,
+held each code and swept Iin1 = Iin2 = Iin3: the sigma after calibration read
+2.20% at 5 uA, 1.24% at 12.6 uA, 0.53% at 31.6 uA, 0.55% at 79.5 uA, 0.65% at
+100 uA and 0.95% at 200 uA, with the worst samples at 5 uA at +7.8% and −4.3%.
+The calibration trims at the 50 uA reference through the same input mirrors, so
+their threshold mismatch is removed at that level only; in one sample channel 1
+passed 5.6% too little at 5 uA and 1.4% at 200 uA. The README row now names
+100 uA and the datasheet says that the sigma grows toward 5 uA. The circuit is
+unchanged; design review row 61 holds the low-current spread, not fixed.
+
 Four-quadrant variant
 ---------------------
 

@@ -11,9 +11,10 @@ the model, the PFC run and the logic's flow were built. Rows 45 to 49 and 54
 to 55 come from the review of the drawn core, the model and the datasheet, and
 rows 50 to 53 from the plan of the four-quadrant variant. An independent review
 of the whole analog floorplan, given only the specification, the architecture
-and the floorplan, gave rows 56 to 60, and rows 61 and 62 came from the
-mismatch samples' error maps and the mismatch runs away from typical. Rows 50
-to 53 are covered by the four-quadrant variant's runs (signoff/mdiv4q.toml),
+and the floorplan, gave rows 56 to 60. Rows 61 and 62 came from the mismatch
+samples' error maps and the mismatch runs away from typical, and row 63 from
+the documents' pin and sigma levels. Rows 50 to 53 are covered by the
+four-quadrant variant's runs (signoff/mdiv4q.toml),
 with the rectifier and the steering on their schematics. Each row gives the failing case, its severity, the fix and the run that
 covers it. Figures are from the schematic at the typical corner unless a corner
 is named, after calibration, made by ``signoff sim signoff/mdiv.toml BENCH``
@@ -614,3 +615,10 @@ extracted unless the row says otherwise. Every run named here exists.
        the calibration accuracy row limits; the margin at fast_hot is
        recorded with the corner runs
      - make mismatch_corners, design notes ("Mismatch away from typical")
+   * - 63
+     - Pin and sigma levels misstated
+     - Pins stated 0.9 to 1.5 V, unmeasured; the 0.64% sigma holds at 100 uA
+       only, exceeds 1.2% near 5 uA
+     - low, text only
+     - README and datasheet corrected
+     - design notes ("Pin and sigma levels misstated")

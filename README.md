@@ -53,7 +53,7 @@ CORNER` repeats one of them.
 | same, worst corner | 0.59% | 4% | slow_cold | after | function |
 | largest gain error, Iin1 5 to 200 uA, Iin2/Iin3 0.3 to 1.0, Iin3 5 to 200 uA | 0.42% to 0.96% | 4% (2% stretch) | all three, worst slow_cold | after | gain |
 | same at Iin1 = 1 uA (stretch) | 0.43% to 1.34% | 4% | all three, worst fast_hot | after | gain |
-| unity-gain error, sigma of 30 mismatch samples | 0.64% | 1.2% | typical | after | mismatch |
+| unity-gain error at Iin1 = Iin2 = Iin3 = 100 uA, sigma of 30 mismatch samples | 0.64% | 1.2% | typical | after | mismatch |
 | same | 9.40% | reported | typical | before (mid code) | mismatch |
 | least follower current at (200, 17, 17) uA, 30 samples | 11.9 uA | 5 uA | typical | after | mismatch |
 | least distance of the final code from 0 and 63, 30 samples | 7 codes | 4 codes | typical | after | mismatch |
@@ -146,7 +146,7 @@ builds through) and then `make check`.
 | VDDA | supply | 3.0 to 3.6 V | analog supply |
 | VDDL | supply | 1.08 to 1.32 V | logic supply |
 | VSS | ground | 0 V | ground and substrate |
-| IIN1, IIN2, IIN3 | input | about 0.9 to 1.5 V | 5 to 200 uA into the pin |
+| IIN1, IIN2, IIN3 | input | one NMOS diode's gate-source voltage at the pin current | 5 to 200 uA into the pin |
 | IOUT | output | 0 to VDDA − 0.8 V | Iin1·Iin2/Iin3 out of the pin, zero during calibration |
 | IREF | input | about 1 V | 50 uA calibration reference |
 | IBIAS | input | about 1 V | 10 uA bias |
